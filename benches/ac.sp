@@ -3,53 +3,20 @@ Band-pass response after trim and at the reset code
 * ac.sp   Trimmed band-pass gain, Q and untrimmed centre
 * ----------------------------------------------------------------------------
 
-.param code       = 26
+.param code         = 26
 .csparam reset_code = 26
 
 .include $ROOT/cells/core.spice
-.include $ROOT/benches/weak_reset.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/core_bench.inc
+.include $ROOT/benches/filter_pins.inc
+.include $ROOT/benches/bulk_hold.inc
 
 * ----------------------------------------------------------------------------
-* Supply, reference and input
+* Input
 * ----------------------------------------------------------------------------
-vsupply  vdd    0      {vdd}
-vground  vss    0      0
-biref    iref   vss    i = {100n * (temper + 273.15) / 300.15}
-ciref    iref   vss    1p
 vsource  vsrc   vss    {vdd / 2} ac 1
 rsource  vsrc   vin    100k
-
-* ----------------------------------------------------------------------------
-* Filter mode through kit buffers
-* ----------------------------------------------------------------------------
-ven      den    vss    {vdd}
-vlow     dlow   vss    0
-xbufen   en      den    vdd vss sg13g2_buf_1
-xbufclmp clamp   dlow   vdd vss sg13g2_buf_1
-xbufosc  osc     dlow   vdd vss sg13g2_buf_1
-xbufcen  comp_en dlow   vdd vss sg13g2_buf_1
-xbufkick kick    dlow   vdd vss sg13g2_buf_1
-
-* Weak reset for the operating point, see weak_reset.inc
-brst     rst    vss    v = rst_hold()
-
-* Code bits
-vb0      b0     vss    {vdd * (floor(code / 1)  - 2 * floor(code / 2))}
-vb1      b1     vss    {vdd * (floor(code / 2)  - 2 * floor(code / 4))}
-vb2      b2     vss    {vdd * (floor(code / 4)  - 2 * floor(code / 8))}
-vb3      b3     vss    {vdd * (floor(code / 8)  - 2 * floor(code / 16))}
-vb4      b4     vss    {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vb5      b5     vss    {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-
-* ----------------------------------------------------------------------------
-* Channel and loads
-* ----------------------------------------------------------------------------
-xcore    vin bp lp iref en b0 b1 b2 b3 b4 b5 rst clamp osc kick comp_en comp
-+        vdd vss core
-cbp      bp     vss    1p
-clp      lp     vss    1p
-xload    compb  comp   vdd vss sg13g2_inv_1
 
 .include $ROOT/benches/trim.inc
 

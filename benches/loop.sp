@@ -5,39 +5,41 @@ DDA follower loop gain and phase margin
 
 .param code = 26
 
-.include $ROOT/benches/weak_reset.inc
-
 * ----------------------------------------------------------------------------
 * Supply and reset
 * ----------------------------------------------------------------------------
 vsupply  vdd    0      {vdd}
 vground  vss    0      0
 
-* Weak reset for the operating point, see weak_reset.inc
-brst     rst    vss    v = rst_hold()
+vrst     rst    vss    0
 
 * ----------------------------------------------------------------------------
 * Follower A, wired as DDTA A of the biquad
 * ----------------------------------------------------------------------------
 * y1 is the channel input behind its 100 kOhm source, w drives only its own
 * TA, and the TA closes on C1 as in the filter. Iset is the DAC's current at
-* the typical code and the DDA bias the bias block's, both PTAT.
+* the typical code, 4/3 of DDTA B's as the DAC gives it, and the DDA bias
+* the bias block's, both PTAT.
 vsrca    srca   vss    dc {vdd / 2} ac 0
 rsrca    srca   ya1    100k                         ; channel source impedance
 vy2a     ya2    vss    dc {vdd / 2} ac 0
 vy3a     ya3    vss    dc {vdd / 2} ac 0
 vcma     cma    vss    {vdd / 2}
 iwa      vss    wa     dc 0 ac 0
-bseta    iseta  vss    i = {10n / 16 * (64 + code)} * (temper + 273.15) / 300.15
+bseta    iseta  vss    i = {10n / 16 * (64 + code) * 4 / 3} * (temper + 273.15) / 300.15
 +        * (1 - exp(-v(iseta) / 50m))
-bbiasa   ibiasa vss    i = 20n * (temper + 273.15) / 300.15
+bbiasa   ibiasa vss    i = 30n * (temper + 273.15) / 300.15
 +        * (1 - exp(-v(ibiasa) / 50m))
-xdtaa    ya1 ya2 ya3 wa cma oa cma oa iseta ibiasa vss rst vdd vss ddta
+xdtaa    ya1 ya2 ya3 wa cma vss oa cma oa iseta ibiasa vss rst vss cma vdd vss ddta
 cwa      wa     vss    10f                          ; wire load of wa, as in the core
-xc1a     oa     vss    cap_cmim w=73u l=73u         ; C1, as in the core
-xc1b     oa     vss    cap_cmim w=73u l=73u
-xc1c     oa     vss    cap_cmim w=73u l=73u
-xc1d     oa     vss    cap_cmim w=73u l=73u
+xc1a     oa     vss    cap_cmim w=76.6u l=76.6u     ; C1, as in the core
+xc1b     oa     vss    cap_cmim w=76.6u l=76.6u
+xc1c     oa     vss    cap_cmim w=76.6u l=76.6u
+xc1d     oa     vss    cap_cmim w=76.6u l=76.6u
+xc1e     oa     vss    cap_cmim w=76.6u l=76.6u
+xc1f     oa     vss    cap_cmim w=76.6u l=76.6u
+xc1g     oa     vss    cap_cmim w=76.6u l=76.6u
+xc1h     oa     vss    cap_cmim w=76.6u l=76.6u
 
 * ----------------------------------------------------------------------------
 * Follower B, wired as DDTA B of the biquad
@@ -50,14 +52,35 @@ vcmb     cmb    vss    {vdd / 2}
 iwb      vss    bp     dc 0 ac 0
 bsetb    isetb  vss    i = {10n / 16 * (64 + code)} * (temper + 273.15) / 300.15
 +        * (1 - exp(-v(isetb) / 50m))
-bbiasb   ibiasb vss    i = 20n * (temper + 273.15) / 300.15
+bbiasb   ibiasb vss    i = 60n * (temper + 273.15) / 300.15
 +        * (1 - exp(-v(ibiasb) / 50m))
-xdtab    yb1 yb2 yb3 bp cmb cmb cmb ob isetb ibiasb vss rst vdd vss ddta
+xdtab    yb1 yb2 yb3 bp bp bp cmb cmb ob isetb ibiasb vss rst vss cmb vdd vss ddta
 cbp      bp     vss    1p                           ; bp load
-cwbp     bp     vss    15f                          ; wire load of bp, as in the core
-xc2a     ob     vss    cap_cmim w=64u l=64u         ; C2, as in the core
-xc2b     ob     vss    cap_cmim w=64u l=64u
+cwbp     bp     vss    20f                          ; wire load of bp, as in the core
+xc2a     ob     vss    cap_cmim w=74.6u l=74.6u     ; C2, as in the core
+xc2b     ob     vss    cap_cmim w=74.6u l=74.6u
+xc2c     ob     vss    cap_cmim w=74.6u l=74.6u
+xc2d     ob     vss    cap_cmim w=74.6u l=74.6u
+xc2e     ob     vss    cap_cmim w=74.6u l=74.6u
+xc2f     ob     vss    cap_cmim w=74.6u l=74.6u
+xc2g     ob     vss    cap_cmim w=74.6u l=74.6u
+xc2h     ob     vss    cap_cmim w=74.6u l=74.6u
+xc2i     ob     vss    cap_cmim w=74.6u l=74.6u
 clp      ob     vss    1p                           ; lp load
+
+* ----------------------------------------------------------------------------
+* Released-state operating point
+* ----------------------------------------------------------------------------
+* As in bulk_hold.inc, each floating bulk is held at DC where its reset
+* leaves it, by an inductor that is open from 1 Hz up.
+lholda1  xdtaa.dbp  ya1  1e12
+lholda2  xdtaa.dbn  wa   1e12
+lholda3  xdtaa.tbp  wa   1e12
+lholda4  xdtaa.tbn  oa   1e12
+lholdb1  xdtab.dbp  yb1  1e12
+lholdb2  xdtab.dbn  bp   1e12
+lholdb3  xdtab.tbp  bp   1e12
+lholdb4  xdtab.tbn  ob   1e12
 
 .control
 set num_threads = 1
@@ -155,7 +178,7 @@ meas ac phase_a_deg find loopa_deg when loopa_db = 0 fall = 1
 meas ac phase_b_deg find loopb_deg when loopb_db = 0 fall = 1
 
 * The low-frequency gain is read at 100 Hz, above the bulk corner that the
-* weak reset sets near 10 Hz.
+* pseudo-resistors set at the hot corners.
 meas ac loop_gain_a_db find loopa_db at = 100
 meas ac loop_gain_b_db find loopb_db at = 100
 let pm_a = 180 + phase_a_deg

@@ -1,73 +1,30 @@
-Oscillator start-up and offset at the trimmed code
+Oscillator start-up, amplitude and offset at the trimmed code
 * ----------------------------------------------------------------------------
-* osc.sp   Oscillator start-up from enable and frequency offset
+* osc.sp   Oscillator start-up from enable, amplitude and frequency offset
 * ----------------------------------------------------------------------------
 
-.param code    = 26
-.param tclk    = {1 / 32768}
-.param edge    = 100n
-.param t_en    = 50u
-.param t_rst   = {t_en + 32 * tclk}
-.param t_clamp = {t_rst + 8 * tclk}
-.param t_kick  = {t_clamp + 2 * tclk}
-.param t_stop  = 20m
+.param code   = 26
+.param t_en   = 50u
+.param osc_on = 1
 
 * Design value of the oscillator-to-filter offset, from this bench at tt
-* (f_osc 1523.6 Hz against f0 1988.7 Hz at code 21)
-.csparam offset_design_pct = -23.4
-
-.option reltol=1e-3
+.csparam offset_design_pct = -1.23
 
 .include $ROOT/cells/core.spice
-.include $ROOT/benches/weak_reset.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/core_bench.inc
+.include $ROOT/benches/entry.inc
+.include $ROOT/benches/bulk_hold.inc
 
 * ----------------------------------------------------------------------------
-* Supply, reference and input
+* Input
 * ----------------------------------------------------------------------------
-vsupply  vdd    0      {vdd}
-vground  vss    0      0
-biref    iref   vss    i = {100n * (temper + 273.15) / 300.15}
-ciref    iref   vss    1p
-vsource  vsrc   vss    {vdd / 2} ac 1
+vsource  vsrc0  vss    {vdd / 2} ac 1
+vramp    vsrc   vsrc0  dc 0 pwl(0 {-vdd / 2} 20u 0)    ; follows the supply ramp
 rsource  vsrc   vin    100k
-csource  vin    vss    10p
 
-* ----------------------------------------------------------------------------
-* Control pins through kit buffers
-* ----------------------------------------------------------------------------
-* DC values hold filter mode for the trim, the waveforms run the sequence of
-* the calibration logic from enable. rst comes straight from its source,
-* because its DC level is the weak reset of weak_reset.inc.
-ven      den    vss    dc {vdd} pwl(0 0 {t_en} 0 {t_en + edge} {vdd})
-vrst     drst   vss    dc 0 pwl(0 {vdd} {t_rst} {vdd} {t_rst + edge} 0)
-vhold    hold   vss    dc 1 pwl(0 0 1 0)
-brst     rst    vss    v = v(drst) + v(hold) * rst_hold()
-vclamp   dclamp vss    dc 0     pwl(0 {vdd} {t_clamp} {vdd} {t_clamp + edge} 0)
-vosc     dosc   vss    dc 0     pwl(0 0 {t_clamp} 0 {t_clamp + edge} {vdd})
-vkick    dkick  vss    dc 0     pwl(0 0 {t_clamp} 0 {t_clamp + edge} {vdd} {t_kick} {vdd} {t_kick + edge} 0)
-xbufen   en      den    vdd vss sg13g2_buf_1
-xbufclmp clamp   dclamp vdd vss sg13g2_buf_1
-xbufosc  osc     dosc   vdd vss sg13g2_buf_1
-xbufcen  comp_en dosc   vdd vss sg13g2_buf_1
-xbufkick kick    dkick  vdd vss sg13g2_buf_1
-
-* Code bits from the trim
-vb0      b0     vss    {vdd * (floor(code / 1)  - 2 * floor(code / 2))}
-vb1      b1     vss    {vdd * (floor(code / 2)  - 2 * floor(code / 4))}
-vb2      b2     vss    {vdd * (floor(code / 4)  - 2 * floor(code / 8))}
-vb3      b3     vss    {vdd * (floor(code / 8)  - 2 * floor(code / 16))}
-vb4      b4     vss    {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vb5      b5     vss    {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-
-* ----------------------------------------------------------------------------
-* Channel and loads
-* ----------------------------------------------------------------------------
-xcore    vin bp lp iref en b0 b1 b2 b3 b4 b5 rst clamp osc kick comp_en comp
-+        vdd vss core
-cbp      bp     vss    1p
-clp      lp     vss    1p
-xload    compb  comp   vdd vss sg13g2_inv_1
+* 4 UT at the run's temperature, for the compliance
+bfourut  four_ut vss   v = 4 * 8.617333e-5 * (temper + 273.15)
 
 .include $ROOT/benches/trim.inc
 
@@ -77,6 +34,8 @@ set num_threads = 1
 * ----------------------------------------------------------------------------
 * Filter centre at the trimmed code
 * ----------------------------------------------------------------------------
+* The operating point has enable high and the bulks held where their reset
+* leaves them, as after the entry sequence.
 ac dec 200 300 12000
 meas ac peak max vdb(bp)
 let level = peak - 3
@@ -89,29 +48,82 @@ destroy all
 * ----------------------------------------------------------------------------
 * Start-up from enable
 * ----------------------------------------------------------------------------
-* The run starts from the operating point with enable low, rst and the
-* clamps asserted, and the control pins follow the logic's sequence.
-* The run covers at least 30 periods after the kick.
-save v(bp) v(xcore.vcm) v(comp)
-tran 2u 24m
+* The run starts from zero with the supply up and enable low, so every bias
+* starts from off and the hold inductors carry no current. The control pins
+* follow the logic's entry sequence and the run covers 30 periods after the
+* kick.
+save v(bp) v(lp) v(xcore.x1) v(xcore.vcm) v(vdd) v(four_ut)
++ v(xcore.xddtaa.tk3) v(xcore.xddtaa.tk6) v(xcore.xddtab.tk3) v(xcore.xddtab.tk6)
+tran 2u 18m 0 2u uic
 let bpac = v(bp) - v(xcore.vcm)
-set wr_singlescale
-set wr_vecnames
-wrdata osc.dat bpac
+let x1ac = v(xcore.x1) - v(xcore.vcm)
+let lpac = v(lp) - v(xcore.vcm)
 
+* ----------------------------------------------------------------------------
 * Frequency over the last ten whole periods
-meas tran ten_periods trig bpac val = 0 rise = 1 td = 15m targ bpac val = 0 rise = 11 td = 15m
+* ----------------------------------------------------------------------------
+meas tran ten_periods trig bpac val = 0 rise = 1 td = 12m targ bpac val = 0 rise = 11 td = 12m
 let f_osc = 10 / ten_periods
 let offset = 100 * (f_osc / $f0_filter - 1)
 let offset_error = offset - offset_design_pct
 
 * ----------------------------------------------------------------------------
+* Amplitude against each output's compliance
+* ----------------------------------------------------------------------------
+* A TA output stays in compliance while both self-cascode top devices keep
+* 4 UT, so between the bottom node of the nfet side plus 4 UT and that of
+* the pfet side minus 4 UT. bp is the DDA B output, whose single devices
+* keep 4 UT from each rail. The margin is the least distance of the swing
+* from its compliance over the last 5 ms.
+meas tran four_ut avg v(four_ut) from = 13m to = 18m
+meas tran supply avg v(vdd) from = 13m to = 18m
+meas tran x1_max max v(xcore.x1) from = 13m to = 18m
+meas tran x1_min min v(xcore.x1) from = 13m to = 18m
+meas tran x1_floor max v(xcore.xddtaa.tk3) from = 13m to = 18m
+meas tran x1_ceiling min v(xcore.xddtaa.tk6) from = 13m to = 18m
+meas tran lp_max max v(lp) from = 13m to = 18m
+meas tran lp_min min v(lp) from = 13m to = 18m
+meas tran lp_floor max v(xcore.xddtab.tk3) from = 13m to = 18m
+meas tran lp_ceiling min v(xcore.xddtab.tk6) from = 13m to = 18m
+meas tran bp_max max v(bp) from = 13m to = 18m
+meas tran bp_min min v(bp) from = 13m to = 18m
+let x1_low = x1_floor + four_ut
+let x1_high = x1_ceiling - four_ut
+let lp_low = lp_floor + four_ut
+let lp_high = lp_ceiling - four_ut
+let bp_low = four_ut
+let bp_high = supply - four_ut
+let x1_margin = 1000 * min(x1_min - x1_low, x1_high - x1_max)
+let lp_margin = 1000 * min(lp_min - lp_low, lp_high - lp_max)
+let bp_margin = 1000 * min(bp_min - bp_low, bp_high - bp_max)
+let margin = min(x1_margin, min(lp_margin, bp_margin))
+let x1_amplitude = 500 * (x1_max - x1_min)
+let lp_amplitude = 500 * (lp_max - lp_min)
+let bp_amplitude = 500 * (bp_max - bp_min)
+
+* ----------------------------------------------------------------------------
 * Report
 * ----------------------------------------------------------------------------
+echo "code_trimmed = $trim_code"
 echo "f0_filter_hz = $f0_filter"
 echo "f_osc_hz = $&f_osc"
 echo "offset_pct = $&offset"
 echo "offset_error_pct = $&offset_error"
+echo "x1_amplitude_mv = $&x1_amplitude"
+echo "x1_compliance_low_v = $&x1_low"
+echo "x1_compliance_high_v = $&x1_high"
+echo "lp_amplitude_mv = $&lp_amplitude"
+echo "lp_compliance_low_v = $&lp_low"
+echo "lp_compliance_high_v = $&lp_high"
+echo "bp_amplitude_mv = $&bp_amplitude"
+echo "bp_compliance_low_v = $&bp_low"
+echo "bp_compliance_high_v = $&bp_high"
+echo "compliance_margin_mv = $&margin"
+
+linearize bpac x1ac lpac
+set wr_singlescale
+set wr_vecnames
+wrdata osc.dat bpac x1ac lpac
 .endc
 
 .end

@@ -2,12 +2,11 @@
 * trim.inc   In-deck trim, binary search of the code
 * ----------------------------------------------------------------------------
 * The including deck holds .param code, drives b0 to b5 from it, has the
-* channel in filter mode at DC, and probes the band-pass output at bp. Bits
-* are tried from the MSB and kept while the AC centre frequency stays below
-* 2 kHz. The centre is the geometric mean of the -3 dB points, exact for a
-* second-order band-pass. trim_code holds the result.
-*
-* The including deck holds rst at the level of weak_reset.inc at DC.
+* channel in filter mode at DC with the floating nodes of bulk_hold.inc, and
+* probes the band-pass output at bp. Bits are tried from the MSB and kept
+* while the AC centre frequency stays below 2 kHz. The centre is the
+* geometric mean of the -3 dB points, exact for a second-order band-pass.
+* trim_code holds the result.
 
 .control
 set num_threads = 1

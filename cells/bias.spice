@@ -2,7 +2,7 @@
 * bias.spice   Bias mirrors, mid-supply reference and enable
 * ----------------------------------------------------------------------------
 
-.subckt bias iref en vcm vb ida idb icmp iu vdd vss
+.subckt bias iref en rst vcm vcmf vb ida idb icmp iu vdd vss
 
 * ----------------------------------------------------------------------------
 * Enable complement
@@ -25,7 +25,7 @@ xpgoff    pg    en    vdd   vdd   sg13_lv_pmos w=0.5u l=0.5u  ; holds every pfet
 * ----------------------------------------------------------------------------
 * Pfet outputs
 * ----------------------------------------------------------------------------
-xiu       iu    pg    vdd   vdd   sg13_lv_pmos w=1u   l=10u   ; one unit, 10 nA into the DAC diode
+xiu       iu    pg    vdd   vdd   sg13_lv_pmos w=4u   l=10u ng=4 ; four units, 40 nA, charges the DAC gate line in 0.3 ms at ss_cold
 xnfeed    ng    pg    vdd   vdd   sg13_lv_pmos w=2u   l=10u ng=2 ; two units, charges the nfet gates in 21 us
 
 * ----------------------------------------------------------------------------
@@ -35,8 +35,8 @@ xnfeed    ng    pg    vdd   vdd   sg13_lv_pmos w=2u   l=10u ng=2 ; two units, ch
 * saturation at ff_hot where a thin-oxide diode would sit below 4 UT.
 xndiode   ng    ng    vss   vss   sg13_hv_nmos w=40u  l=2.5u ng=4 ; four 5 nA units
 xngoff    ng    enb   vss   vss   sg13_hv_nmos w=1u   l=0.45u ; holds every nfet mirror off
-xida      ida   ng    vss   vss   sg13_hv_nmos w=40u  l=2.5u ng=4 ; four units, 20 nA
-xidb      idb   ng    vss   vss   sg13_hv_nmos w=40u  l=2.5u ng=4 ; four units, 20 nA
+xida      ida   ng    vss   vss   sg13_hv_nmos w=60u  l=2.5u ng=6 ; six units, 30 nA
+xidb      idb   ng    vss   vss   sg13_hv_nmos w=120u l=2.5u ng=12 ; twelve units, 60 nA, DDA B noise reaches bp over the whole band
 xicmp     icmp  ng    vss   vss   sg13_hv_nmos w=40u  l=2.5u ng=4 ; four units, 20 nA
 
 * ----------------------------------------------------------------------------
@@ -83,6 +83,19 @@ xcdhi     vcm   vdd   cap_cmim w=62u l=62u                    ; 5.8 pF
 xcdlo     vcm   vss   cap_cmim w=62u l=62u                    ; 5.8 pF
 
 * ----------------------------------------------------------------------------
+* Filtered vcm
+* ----------------------------------------------------------------------------
+* vcmf feeds only the plates that never switch. A pseudo-resistor into its
+* own decoupling puts the corner far below 1 Hz, so neither the divider nor
+* the buffer reaches the plates in band. rst shorts it, so every enable
+* starts vcmf at vcm. Only the AC of vcmf matters to the plates, so its slow
+* drift after release moves no operating point.
+xrcf1     vcmf  vcmf  vcm   vcm   sg13_hv_pmos w=1u   l=1u    ; anti-parallel diodes, as the DDTA bulks
+xrcf2     vcm   vcm   vcmf  vcmf  sg13_hv_pmos w=1u   l=1u
+xrcfsw    vcmf  rst   vcm   vss   sg13_lv_nmos w=2u   l=0.5u  ; VGS near -vdd/2 when off
+xcdf      vcmf  vss   cap_cmim w=80u l=80u                    ; 9.7 pF, five times the plates on vcmf in series with their bulks
+
+* ----------------------------------------------------------------------------
 * Bulk-driven gate bias
 * ----------------------------------------------------------------------------
 rvb       vb    vss   1                                       ; metal strap to vss
@@ -101,6 +114,8 @@ cwiu      iu    vss   20f
 cwida     ida   vss   20f
 cwidb     idb   vss   20f
 cwicmp    icmp  vss   20f
+cwvcmf    vcmf  vss   60f
+cwrst     rst   vss   5f
 cwen      en    vss   5f
 cwenb     enb   vss   5f
 

@@ -14,7 +14,7 @@ DAC set currents and MSB step, block run
 * ----------------------------------------------------------------------------
 vdd       vdd   0     {vsupply}
 vss       vss   0     0
-iiu       vdd   iu    10n
+iiu       vdd   iu    40n
 
 * ----------------------------------------------------------------------------
 * Code bits from kit buffers
@@ -36,9 +36,9 @@ xbuf5     b5    c5    vdd   vss   sg13g2_buf_1
 * Loads
 * ----------------------------------------------------------------------------
 * seta feeds a copy of the DDTA's iset diode. setb is held at vdd - 0.45 V,
-* the low end of that diode's range, to show the output compliance.
+* below the lowest VSG of that diode, to show the output compliance.
 vma       seta  da    0
-xdiodea   da    da    vdd   vdd   sg13_lv_pmos w=2u l=8u
+xdiodea   da    da    vdd   vdd   sg13_lv_pmos w=12u l=16u
 vmb       vdd   sb    0.45
 vmb0      sb    setb  0
 
@@ -63,7 +63,7 @@ foreach code 0 26 31 32 63
 end
 
 * Figures
-let unit = 10n / 16
+let unit = 40n / 64
 let ia0 = -op2.vma#branch
 let ia26 = -op3.vma#branch
 let ia31 = -op4.vma#branch
@@ -84,7 +84,7 @@ let units_a63 = ia63 / unit
 let units_b0 = ib0 / unit
 let units_b26 = ib26 / unit
 let units_b63 = ib63 / unit
-let b_over_a = ib26 / ia26 - 1
+let a_over_b = ia26 / ib26
 let vsd0 = op2.v(vdd) - op2.v(seta)
 let vsd63 = op6.v(vdd) - op6.v(seta)
 echo "result iseta_code0 = $&ia0"
@@ -101,7 +101,7 @@ echo "result units_b_code26 = $&units_b26"
 echo "result units_b_code63 = $&units_b63"
 echo "result dnl_msb_a_lsb = $&dnl_a"
 echo "result dnl_msb_b_lsb = $&dnl_b"
-echo "result b_over_a_code26 = $&b_over_a"
+echo "result a_over_b_code26 = $&a_over_b"
 echo "result vsd_seta_code0 = $&vsd0"
 echo "result vsd_seta_code63 = $&vsd63"
 .endc

@@ -27,9 +27,8 @@ rfilter_kick     filter_kick    0              10k
 vfilter_vin      tp             filter_vin     0
 vfilter_x1       tp             filter_x1      0
 vfilter_x2       tp             filter_x2      0
-vfilter_pr       tp             filter_pr      0
 xmode_filter filter_osc filter_clamp filter_kick filter_vin mid mid
-+ filter_x1 filter_x2 filter_pr vdd 0 mode
++ filter_x1 filter_x2 vdd 0 mode
 
 * ----------------------------------------------------------------------------
 * Oscillator mode
@@ -42,7 +41,7 @@ vosc_yin         tp             osc_yin        0
 vosc_x1          tp             osc_x1         0
 vosc_x2          tp             osc_x2         0
 xmode_osc osc_osc osc_clamp osc_kick tp osc_yin mid
-+ osc_x1 osc_x2 mid vdd 0 mode
++ osc_x1 osc_x2 vdd 0 mode
 
 * ----------------------------------------------------------------------------
 * Clamps asserted
@@ -53,23 +52,35 @@ rclamped_kick    clamped_kick   0              10k
 vclamped_x1      tp             clamped_x1     0
 vclamped_x2      tp             clamped_x2     0
 xmode_clamped clamped_osc clamped_clamp clamped_kick mid mid mid
-+ clamped_x1 clamped_x2 mid vdd 0 mode
++ clamped_x1 clamped_x2 vdd 0 mode
 
 * ----------------------------------------------------------------------------
 * Oscillator swing
 * ----------------------------------------------------------------------------
 * x1 and x2 are held 0.25 V below and then above vcm. Below vcm the sources of
-* the open switches move to the integrator side. The regenerative plate floats
-* on its T-switch as in use.
+* the open switches move to the integrator side.
 rswing_osc       swing_osc      vdd            10k
 rswing_clamp     swing_clamp    0              10k
 rswing_kick      swing_kick     0              10k
 vswing           swing          mid            dc 0
 vswing_x1        swing          swing_x1       0
 vswing_x2        swing          swing_x2       0
-xswing_plate     swing_pr       0              cap_cmim w=16.33u l=16.33u
 xmode_swing swing_osc swing_clamp swing_kick mid mid mid
-+ swing_x1 swing_x2 swing_pr vdd 0 mode
++ swing_x1 swing_x2 vdd 0 mode
+
+* ----------------------------------------------------------------------------
+* Input gate over the signal range
+* ----------------------------------------------------------------------------
+* vin and yin sit together at a swept level in filter mode, and vstep puts
+* 10 mV across the gate one way and then the other.
+rlevel_osc       level_osc      0              10k
+rlevel_clamp     level_clamp    0              10k
+rlevel_kick      level_kick     0              10k
+vlevel           level          0              dc {vdd/2}
+vstep            level_step     level          dc 0
+vlevel_vin       level_step     level_vin      0
+xmode_level level_osc level_clamp level_kick level_vin level mid
++ mid mid vdd 0 mode
 
 * ----------------------------------------------------------------------------
 * Oscillator entry
@@ -83,11 +94,10 @@ rentry_osc       entry_osc      vdd               10k
 rentry_clamp     entry_clamp    entry_clamp_drive 10k
 rentry_kick      entry_kick     entry_kick_drive  10k
 rentry_vin       entry_vin      mid               1meg
-xentry_c1        entry_x1       0              cap_cmim w=171.3u l=171.3u
-xentry_c2        entry_x2       0              cap_cmim w=121.1u l=121.1u
-xentry_plate     entry_pr       0              cap_cmim w=16.33u l=16.33u
+xentry_c1        entry_x1       0              cap_cmim w=216u l=216u
+xentry_c2        entry_x2       0              cap_cmim w=224u l=224u
 xmode_entry entry_osc entry_clamp entry_kick entry_vin entry_yin mid
-+ entry_x1 entry_x2 entry_pr vdd 0 mode
++ entry_x1 entry_x2 vdd 0 mode
 
 .control
 set num_threads=1
@@ -97,18 +107,14 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 dc vtest -10m 10m 20m
 let ron_vin_yin    = 20m/(i(vfilter_vin)[1] - i(vfilter_vin)[0])
-let ron_pr_vcm     = 20m/(i(vfilter_pr)[1]  - i(vfilter_pr)[0])
 let ron_yin_vcm    = 20m/(i(vosc_yin)[1]    - i(vosc_yin)[0])
-let ron_x2_pr      = 20m/(i(vosc_x2)[1]     - i(vosc_x2)[0])
 let ron_x1_vcm     = 20m/(i(vclamped_x1)[1] - i(vclamped_x1)[0])
 let ron_x2_vcm     = 20m/(i(vclamped_x2)[1] - i(vclamped_x2)[0])
 let roff_x1_filter = 20m/(i(vfilter_x1)[1]  - i(vfilter_x1)[0])
 let roff_x2_filter = 20m/(i(vfilter_x2)[1]  - i(vfilter_x2)[0])
 let roff_x1_osc    = 20m/(i(vosc_x1)[1]     - i(vosc_x1)[0])
 set ron_vin_yin    = $&ron_vin_yin
-set ron_pr_vcm     = $&ron_pr_vcm
 set ron_yin_vcm    = $&ron_yin_vcm
-set ron_x2_pr      = $&ron_x2_pr
 set ron_x1_vcm     = $&ron_x1_vcm
 set ron_x2_vcm     = $&ron_x2_vcm
 set roff_x1_filter = $&roff_x1_filter
@@ -129,13 +135,33 @@ set roff_x1_peak   = $&roff_x1_peak
 set roff_x2_peak   = $&roff_x2_peak
 
 * ----------------------------------------------------------------------------
-* Shunt of the T-switch middle
+* Input gate over the signal range
 * ----------------------------------------------------------------------------
-* The middle node has no port, so the shunt's on-resistance is read from its
-* channel conductance at zero drain-source voltage.
-op
-let ron_tee_vcm = 1/@n.xmode_filter.xtcm.nsg13_lv_nmos[gds]
-set ron_tee_vcm = $&ron_tee_vcm
+* From vcm - 0.15 V to vcm + 0.15 V, which holds the 200 mVpp input. The
+* limits are kept as variables, because the first sweep makes a new plot
+* current and its vectors are out of reach.
+let low_level  = v(vdd)[0]/2 - 0.15
+let high_level = v(vdd)[0]/2 + 0.15
+set low_level  = $&low_level
+set high_level = $&high_level
+alter vstep dc = -10m
+dc vlevel $low_level $high_level 5m
+set minus_plot = $curplot
+alter vstep dc = 10m
+dc vlevel $low_level $high_level 5m
+let ron_level = 20m/(i(vlevel_vin) - {$minus_plot}.i(vlevel_vin))
+let ron_vin_yin_peak = vecmax(ron_level)
+let peak_index = 0
+let index = 0
+while index < length(ron_level)
+    if ron_level[index] = ron_vin_yin_peak
+        let peak_index = index
+    end
+    let index = index + 1
+end
+let peak_above_vcm = (v(level)[peak_index] - v(vdd)[0]/2)*1000
+set ron_vin_yin_peak = $&ron_vin_yin_peak
+set peak_above_vcm = $&peak_above_vcm
 
 * ----------------------------------------------------------------------------
 * Clamp release and kick step
@@ -151,10 +177,8 @@ let kick_step  = abs(v(entry_x2)[975] - v(entry_x2)[475])*1000
 * Report
 * ----------------------------------------------------------------------------
 echo "result on  vin-yin gate               $ron_vin_yin ohm"
+echo "result on  vin-yin gate, signal range $ron_vin_yin_peak ohm at $peak_above_vcm mV from vcm"
 echo "result on  yin-vcm gate               $ron_yin_vcm ohm"
-echo "result on  pr-vcm gate                $ron_pr_vcm ohm"
-echo "result on  x2-pr T-switch, both gates $ron_x2_pr ohm"
-echo "result on  T-switch middle to vcm     $ron_tee_vcm ohm"
 echo "result on  x1 clamp                   $ron_x1_vcm ohm"
 echo "result on  x2 clamp                   $ron_x2_vcm ohm"
 echo "result off x1 port, filter mode       $roff_x1_filter ohm"
@@ -165,8 +189,9 @@ echo "result off x2 port at vcm - 0.25 V    $roff_x2_trough ohm"
 echo "result off x1 port at vcm + 0.25 V    $roff_x1_peak ohm"
 echo "result off x2 port at vcm + 0.25 V    $roff_x2_peak ohm"
 echo "result clamp release step on x2       $&clamp_step mV"
+echo "result kick step on x2                $&kick_step mV"
 
-compose ron_all  values $ron_vin_yin $ron_yin_vcm $ron_pr_vcm $ron_x2_pr $ron_tee_vcm $ron_x1_vcm $ron_x2_vcm
+compose ron_all  values $ron_vin_yin $ron_yin_vcm $ron_x1_vcm $ron_x2_vcm
 compose roff_all values $roff_x1_filter $roff_x2_filter $roff_x1_osc
 let ron_max  = vecmax(ron_all)
 let roff_min = vecmin(roff_all)

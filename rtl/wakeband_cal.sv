@@ -9,12 +9,15 @@
 
 module wakeband_cal #(
     parameter logic [5:0]  RESET_CODE      = 6'd26,
-    parameter int unsigned TARGET          = 131,
+    parameter int unsigned TARGET          = 130,
+    parameter int unsigned TARGET_FINE     = 261,
     parameter int unsigned PERIODS         = 8,
+    parameter int unsigned PERIODS_FINE    = 16,
+    parameter int unsigned FINE_BITS       = 2,
     parameter int unsigned RST_CYCLES      = 32,
     parameter int unsigned CLAMP_CYCLES    = 8,
     parameter int unsigned KICK_CYCLES     = 2,
-    parameter int unsigned START_EDGES     = 16,
+    parameter int unsigned START_EDGES     = 3,
     parameter int unsigned SETTLE_EDGES    = 1,
     parameter int unsigned WATCHDOG_CYCLES = 255
 ) (
@@ -49,21 +52,24 @@ module wakeband_cal #(
     localparam int unsigned TW = $clog2(TIMER_MAX + 1);
 
     // Start, settle and measure edges
-    localparam int unsigned EDGE_MAX = max2(max2(START_EDGES, SETTLE_EDGES), PERIODS);
+    localparam int unsigned EDGE_MAX = max2(max2(START_EDGES, SETTLE_EDGES),
+                                            max2(PERIODS, PERIODS_FINE));
     localparam int unsigned EW = $clog2(EDGE_MAX + 1);
 
     // The watchdog ends a search before any period passes WATCHDOG_CYCLES,
     // so the period counter needs no saturation.
-    localparam int unsigned PW = $clog2(PERIODS * WATCHDOG_CYCLES + 1);
+    localparam int unsigned PW = $clog2(max2(PERIODS, PERIODS_FINE) * WATCHDOG_CYCLES + 1);
 
-    localparam logic [TW-1:0] T_RST_LAST   = TW'(RST_CYCLES - 1);
-    localparam logic [TW-1:0] T_RST_FIRST  = TW'(RST_SKIP);
-    localparam logic [TW-1:0] T_CLAMP_LAST = TW'(CLAMP_CYCLES - 1);
-    localparam logic [TW-1:0] T_KICK_LAST  = TW'(KICK_CYCLES - 1);
-    localparam logic [TW-1:0] T_WDOG_LAST  = TW'(WATCHDOG_CYCLES - 1);
-    localparam logic [EW-1:0] E_START_LAST = EW'(START_EDGES - 1);
-    localparam logic [EW-1:0] E_SETTLE     = EW'(SETTLE_EDGES);
-    localparam logic [EW-1:0] E_MEAS_LAST  = EW'(PERIODS - 1);
+    localparam logic [TW-1:0] T_RST_LAST    = TW'(RST_CYCLES - 1);
+    localparam logic [TW-1:0] T_RST_FIRST   = TW'(RST_SKIP);
+    localparam logic [TW-1:0] T_CLAMP_LAST  = TW'(CLAMP_CYCLES - 1);
+    localparam logic [TW-1:0] T_KICK_LAST   = TW'(KICK_CYCLES - 1);
+    localparam logic [TW-1:0] T_WDOG_LAST   = TW'(WATCHDOG_CYCLES - 1);
+    localparam logic [EW-1:0] E_START_LAST  = EW'(START_EDGES - 1);
+    localparam logic [EW-1:0] E_SETTLE_LAST = EW'(SETTLE_EDGES - 1);
+    localparam logic [EW-1:0] E_MEAS_LAST   = EW'(PERIODS - 1);
+    localparam logic [EW-1:0] E_FINE_LAST   = EW'(PERIODS_FINE - 1);
+    localparam logic [5:0]    FINE_MASK     = 6'((1 << FINE_BITS) - 1);
 
     // ------------------------------------------------------------------------
     // States
@@ -72,11 +78,12 @@ module wakeband_cal #(
     typedef enum logic [2:0] {
         S_RST    = 3'd0,  // bulks reset, integrators clamped
         S_CLAMP  = 3'd1,  // integrators clamped
-        S_KICK   = 3'd2,  // oscillator mode, kick
-        S_START  = 3'd3,  // wait for the oscillation
-        S_SETTLE = 3'd4,  // trial bit set, skip edges
-        S_MEAS   = 3'd5,  // count clk over PERIODS
-        S_IDLE   = 3'd6   // code held, clock stopped
+        S_MODE   = 3'd2,  // clamp released
+        S_KICK   = 3'd3,  // oscillator mode, kick
+        S_START  = 3'd4,  // wait for the oscillation
+        S_SETTLE = 3'd5,  // trial bit set, skip edges
+        S_MEAS   = 3'd6,  // count clk over the periods
+        S_IDLE   = 3'd7   // code held, clock stopped
     } state_t;
 
     // ------------------------------------------------------------------------
@@ -84,16 +91,21 @@ module wakeband_cal #(
     // ------------------------------------------------------------------------
 
     logic          gclk;
+    logic          fclk;
+    logic          hold_n;
+    logic          gate_sync;
+    logic          gate_open;
     logic [1:0]    rst_sync;
     logic          srst_n;
     logic          run;
+    logic          found;
     logic          cal_req;
     logic          cal_clr;
     logic [1:0]    cal_sync;
     logic [2:0]    comp_sync;
     logic          comp_rise;
 
-    // Binary encoding kept on purpose: three flops instead of seven.
+    // Binary encoding kept on purpose: three flops instead of eight.
     (* fsm_encoding = "none" *)
     state_t        state;
     logic [TW-1:0] timer;
@@ -106,11 +118,27 @@ module wakeband_cal #(
     // Clock gate
     // ------------------------------------------------------------------------
 
-    sg13g2_lgcp_1 u_cg (
-        .GCLK (gclk),
-        .CLK  (clk),
-        .GATE (run | cal_req)
-    );
+    // clk reaches only the AND gate and the NOR that clocks the enable flops
+    // on its falling edge. Once the gate is shut both outputs sit low, so no
+    // node behind the clk pin moves.
+    sg13g2_nor3_1 u_hold (.Y(hold_n), .A(gate_open), .B(run), .C(cal_req));
+    sg13g2_nor2_1 u_fclk (.Y(fclk), .A(clk), .B(hold_n));
+    sg13g2_and2_1 u_gclk (.X(gclk), .A(clk), .B(gate_open));
+
+    // A wake-up just before a rising clk edge can cut the first flop's clock
+    // short. The second flop samples it half a period later, so only a
+    // settled level reaches the AND gate, and always while clk is low.
+    always_ff @(posedge fclk) begin
+        gate_sync <= run | cal_req;
+        gate_open <= gate_sync;
+    end
+
+    // ready rises on the same falling edge that shuts the gate, so nothing
+    // in the logic is clocked after it.
+    always_ff @(posedge fclk or negedge srst_n) begin
+        if (!srst_n) ready <= 1'b0;
+        else         ready <= found & ~gate_sync;
+    end
 
     // ------------------------------------------------------------------------
     // Reset synchroniser
@@ -156,18 +184,21 @@ module wakeband_cal #(
     // Bit decision
     // ------------------------------------------------------------------------
 
+    logic       fine;
+    logic       last_edge;
     logic       too_slow;
     logic [5:0] code_decided;
 
-    assign too_slow     = 32'(period) > TARGET;
+    assign fine         = |(trial & FINE_MASK);
+    assign last_edge    = (edges == (fine ? E_FINE_LAST : E_MEAS_LAST));
+    assign too_slow     = 32'(period) > (fine ? TARGET_FINE : TARGET);
     assign code_decided = too_slow ? code : (code & ~trial);
 
     // ------------------------------------------------------------------------
     // Sequencer and search
     // ------------------------------------------------------------------------
 
-    // run resets high, so the clock gate is open while the reset
-    // synchroniser releases.
+    // run resets high, so the clock gate opens while the logic is in reset.
     always_ff @(posedge gclk or negedge srst_n) begin
         if (!srst_n) begin
             state   <= S_RST;
@@ -177,13 +208,13 @@ module wakeband_cal #(
             trial   <= '0;
             retried <= 1'b0;
             run     <= 1'b1;
+            found   <= 1'b0;
             code    <= RESET_CODE;
             rst     <= 1'b1;
             clamp   <= 1'b1;
             osc     <= 1'b0;
             kick    <= 1'b0;
             comp_en <= 1'b0;
-            ready   <= 1'b0;
         end else begin
             case (state)
 
@@ -199,19 +230,27 @@ module wakeband_cal #(
 
                 S_CLAMP: begin
                     if (timer == T_CLAMP_LAST) begin
-                        clamp   <= 1'b0;
-                        osc     <= 1'b1;
-                        comp_en <= 1'b1;
-                        kick    <= 1'b1;
-                        timer   <= '0;
-                        state   <= S_KICK;
+                        clamp <= 1'b0;
+                        timer <= '0;
+                        state <= S_MODE;
                     end else begin
                         timer <= timer + 1'b1;
                     end
                 end
 
+                S_MODE: begin
+                    osc     <= 1'b1;
+                    comp_en <= 1'b1;
+                    state   <= S_KICK;
+                end
+
+                // Entered with kick low from the mode change, so the kick
+                // comes one edge after oscillator mode. A retry enters with
+                // kick already high.
                 S_KICK: begin
-                    if (timer == T_KICK_LAST) begin
+                    if (!kick) begin
+                        kick <= 1'b1;
+                    end else if (timer == T_KICK_LAST) begin
                         kick  <= 1'b0;
                         timer <= '0;
                         edges <= '0;
@@ -256,7 +295,7 @@ module wakeband_cal #(
                 S_SETTLE: begin
                     if (comp_rise) begin
                         timer <= '0;
-                        if (edges == E_SETTLE) begin
+                        if (edges == E_SETTLE_LAST) begin
                             // this edge opens the count
                             period <= PW'(1);
                             edges  <= '0;
@@ -279,7 +318,7 @@ module wakeband_cal #(
                 S_MEAS: begin
                     if (comp_rise) begin
                         timer <= '0;
-                        if (edges == E_MEAS_LAST) begin
+                        if (last_edge) begin
                             // decide this bit, try the next
                             code  <= code_decided | (trial >> 1);
                             trial <= trial >> 1;
@@ -287,7 +326,7 @@ module wakeband_cal #(
                             if (trial[0]) begin
                                 osc     <= 1'b0;
                                 comp_en <= 1'b0;
-                                ready   <= 1'b1;
+                                found   <= 1'b1;
                                 run     <= 1'b0;
                                 state   <= S_IDLE;
                             end else begin
@@ -311,26 +350,21 @@ module wakeband_cal #(
                     end
                 end
 
-                // Every register but the synchronisers holds here, so a
-                // clock pulse cut short as the gate wakes cannot disturb the
-                // held code. A new search skips the bulk reset and the clamp.
+                // Every register but the synchronisers holds here. A new
+                // search skips the bulk reset and the clamp but keeps the
+                // order of oscillator mode and kick.
                 S_IDLE: begin
                     if (cal_sync[1]) begin
                         run     <= 1'b1;
-                        ready   <= 1'b0;
+                        found   <= 1'b0;
                         retried <= 1'b0;
                         osc     <= 1'b1;
                         comp_en <= 1'b1;
-                        kick    <= 1'b1;
                         timer   <= '0;
                         state   <= S_KICK;
                     end
                 end
 
-                default: begin
-                    state <= S_IDLE;
-                    run   <= 1'b0;
-                end
             endcase
         end
     end

@@ -4,14 +4,15 @@
 
 yosys -import
 
-set rtl     [file join [file dirname [info script]] wakeband_cal.sv]
-set liberty $::env(LIBERTY)
-set target  $::env(CAL_TARGET)
+set rtl         [file join [file dirname [info script]] wakeband_cal.sv]
+set liberty     $::env(LIBERTY)
+set target      $::env(CAL_TARGET)
+set target_fine $::env(CAL_TARGET_FINE)
 
-# The clock gate is marked dont_use in the Liberty, so it is only ever
-# instanced by the RTL and kept as a black box here.
+# The clock gate cells are instanced by the RTL and kept as black boxes, so
+# that ABC cannot restructure the gate or its enable.
 read_liberty -lib $liberty
-read_slang --top wakeband_cal -G TARGET=$target $rtl
+read_slang --top wakeband_cal -G TARGET=$target -G TARGET_FINE=$target_fine $rtl
 hierarchy -check -top wakeband_cal
 
 # ----------------------------------------------------------------------------

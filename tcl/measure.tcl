@@ -299,6 +299,98 @@ proc measure::gain_db {t vin vout f t0 periods} {
     return [expr {20.0 * log10($output / $input)}]
 }
 
+# Centre frequency and peak gain of a second-order band-pass from three or
+# more tones read together over one window, from their magnitudes alone:
+# 1/|H|^2 = a + b f^2 + c / f^2, with f0^4 = c / b and a peak gain of
+# 1 / sqrt(a + 2 sqrt(b c)). The window must hold whole periods of every
+# tone, so each tone's bin rejects the others. More than three tones are
+# fitted by least squares.
+proc measure::centre {t vin vout frequencies t0 span} {
+    set t0   [Number $t0 "start time"]
+    set span [Positive $span "window"]
+    if {[llength $frequencies] < 3} {
+        error "needs at least three tones, got [llength $frequencies]"
+    }
+    set rows {}
+    foreach f $frequencies {
+        set f [Positive $f "frequency"]
+        set cycles [expr {$span * $f}]
+        set periods [expr {round($cycles)}]
+        if {$periods < 1 || abs($cycles - $periods) > 1e-6 * $cycles} {
+            error "window of $span s does not hold whole periods of $f Hz"
+        }
+        set input  [lindex [tone $t $vin $f $t0 $periods] 0]
+        set output [lindex [tone $t $vout $f $t0 $periods] 0]
+        if {$input == 0.0 || $output == 0.0} {
+            error "no tone at $f Hz"
+        }
+        lappend rows [list [expr {1.0}] [expr {$f * $f}] [expr {1.0 / ($f * $f)}] \
+            [expr {($input / $output) ** 2}] $input $f]
+    }
+    set largest 0.0
+    foreach row $rows {
+        set largest [expr {max($largest, [lindex $row 4])}]
+    }
+    foreach row $rows {
+        if {[lindex $row 4] < 0.01 * $largest} {
+            error "no tone at [lindex $row 5] Hz: under 1% of the largest input tone"
+        }
+    }
+    lassign [LeastSquares3 $rows] a b c
+    if {$b <= 0.0 || $c <= 0.0 || $a + 2.0 * sqrt($b * $c) <= 0.0} {
+        error [format "tones do not fit a band-pass (a %.4g, b %.4g, c %.4g)" $a $b $c]
+    }
+    return [list [expr {($c / $b) ** 0.25}] \
+        [expr {-10.0 * log10($a + 2.0 * sqrt($b * $c))}]]
+}
+
+# Normal equations of rows {x1 x2 x3 y}, solved by Cramer's rule. The
+# columns are scaled to unit size first, since f^2 and 1/f^2 differ by
+# fourteen orders.
+proc measure::LeastSquares3 {rows} {
+    set scale {0.0 0.0 0.0}
+    foreach row $rows {
+        for {set i 0} {$i < 3} {incr i} {
+            lset scale $i [expr {max([lindex $scale $i], abs([lindex $row $i]))}]
+        }
+    }
+    set m {{0.0 0.0 0.0} {0.0 0.0 0.0} {0.0 0.0 0.0}}
+    set r {0.0 0.0 0.0}
+    foreach row $rows {
+        set y [lindex $row 3]
+        for {set i 0} {$i < 3} {incr i} {
+            set xi [expr {[lindex $row $i] / [lindex $scale $i]}]
+            lset r $i [expr {[lindex $r $i] + $xi * $y}]
+            for {set j 0} {$j < 3} {incr j} {
+                set xj [expr {[lindex $row $j] / [lindex $scale $j]}]
+                lset m $i $j [expr {[lindex $m $i $j] + $xi * $xj}]
+            }
+        }
+    }
+    set det [Det3 $m]
+    if {abs($det) < 1e-12} {
+        error "tones too close together to fit"
+    }
+    set result {}
+    for {set k 0} {$k < 3} {incr k} {
+        set mk $m
+        for {set i 0} {$i < 3} {incr i} {
+            lset mk $i $k [lindex $r $i]
+        }
+        lappend result [expr {[Det3 $mk] / $det / [lindex $scale $k]}]
+    }
+    return $result
+}
+
+proc measure::Det3 {m} {
+    lassign $m r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g)
+        + $c * ($d * $h - $e * $g)}]
+}
+
 # ----------------------------------------------------------------------------
 # Crossings and periods
 # ----------------------------------------------------------------------------
@@ -452,15 +544,25 @@ proc measure::startup_periods {t v t_enable level hysteresis} {
     set f_final [expr {$settle_periods
         / ([lindex $tail end 1] - [lindex $tail 0 0])}]
 
-    # first period at 90 percent
+    # First period from which every period holds 90 percent and lasts
+    # within a quarter of the final period. A settling swing right after
+    # enable can cross the level before the oscillation starts, so neither a
+    # lone early period nor one of another length counts.
     set threshold [expr {$startup_fraction * $final}]
+    set first ""
     foreach period $periods {
         lassign $period start stop amplitude
-        if {$amplitude >= $threshold} {
-            return [expr {($start - $t_enable) * $f_final}]
+        set length_error [expr {abs(($stop - $start) * $f_final - 1.0)}]
+        if {$amplitude < $threshold || $length_error > 0.25} {
+            set first ""
+        } elseif {$first eq ""} {
+            set first $start
         }
     }
-    error "no period reaches [expr {100 * $startup_fraction}]% of the final amplitude"
+    if {$first eq ""} {
+        error "no period reaches [expr {100 * $startup_fraction}]% of the final amplitude"
+    }
+    return [expr {($first - $t_enable) * $f_final}]
 }
 
 # ----------------------------------------------------------------------------

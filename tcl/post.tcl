@@ -23,8 +23,17 @@ Subcommands and options (all required unless a default is shown):
              THD in percent over N whole periods from T, harmonics 2 to H.
 
   gain       --file F --in S --out S --freq HZ --start T --periods N
-             --name FIGURE
+             [--origin F --origin-signal S] --name FIGURE
              Gain in dB of the tone at HZ, output over input.
+
+  centre     --file F --in S --out S --freq HZ --freq HZ --freq HZ
+             [--freq HZ ...] --start T --span T [--reference F
+             --reference-signal S] [--origin F --origin-signal S] --prefix P
+             Centre frequency and peak gain of a band-pass from tones read
+             together over the window, which must hold whole periods of
+             each. Prints P_hz and P_gain_db. With a reference table of one
+             row it also prints P_agree_pct, the reference over the centre
+             less one, in percent.
 
   frequency  --file F --signal S --level V --hysteresis V --start T
              --stop T --name FIGURE
@@ -55,6 +64,9 @@ Subcommands and options (all required unless a default is shown):
              the noise), P_input_mv (input amplitude there, peak),
              P_signal_mv (output rms) and P_noise_uv.
 
+  With --origin, --start counts from the time held in the one-row table F
+  under S, for windows that follow an event of the run (ready, say).
+
   help       Prints this text.
 }
 
@@ -70,13 +82,28 @@ Subcommands and options (all required unless a default is shown):
             --name       {figure ""}
         }
         gain {
-            --file       {path ""}
-            --in         {signal ""}
-            --out        {signal ""}
-            --freq       {positive ""}
-            --start      {number ""}
-            --periods    {count ""}
-            --name       {figure ""}
+            --file          {path ""}
+            --in            {signal ""}
+            --out           {signal ""}
+            --freq          {positive ""}
+            --start         {number ""}
+            --periods       {count ""}
+            --origin        {path -}
+            --origin-signal {signal -}
+            --name          {figure ""}
+        }
+        centre {
+            --file             {path ""}
+            --in               {signal ""}
+            --out              {signal ""}
+            --freq             {positives ""}
+            --start            {number ""}
+            --span             {positive ""}
+            --reference        {path -}
+            --reference-signal {signal -}
+            --origin           {path -}
+            --origin-signal    {signal -}
+            --prefix           {figure ""}
         }
         frequency {
             --file       {path ""}
@@ -159,7 +186,7 @@ proc post::Value {kind option value} {
         number {
             return [measure::Number $value $option]
         }
-        positive {
+        positive - positives {
             return [measure::Positive $value $option]
         }
         nonnegative {
@@ -192,7 +219,7 @@ proc post::Parse {command arguments} {
         }
         set kind  [lindex [dict get $spec $option] 0]
         set value [Value $kind $option [lindex $arguments $index+1]]
-        if {$kind in {signals paths}} {
+        if {$kind in {signals paths positives}} {
             dict lappend given $option $value
         } elseif {[dict exists $given $option]} {
             error "$command: option $option given twice"
@@ -210,6 +237,10 @@ proc post::Parse {command arguments} {
         if {$default eq ""} {
             error "$command: missing option $option"
         }
+        # An option marked - may be left out and then reads as empty.
+        if {$default eq "-"} {
+            set default ""
+        }
         dict set given $option $default
     }
     return $given
@@ -220,6 +251,30 @@ proc post::Parse {command arguments} {
 # ----------------------------------------------------------------------------
 
 # Each returns a list of {name value} pairs, printed only once all succeed.
+
+# A one-row table holds one value; --origin shifts the window by it.
+proc post::OneValue {path signal what} {
+    set table [measure::read_table $path]
+    if {[catch {measure::column $table $signal} values]} {
+        error "$path: $values"
+    }
+    if {[llength $values] != 1} {
+        error "$path: expected one row of $what, found [llength $values]"
+    }
+    return [lindex $values 0]
+}
+
+proc post::Origin {given} {
+    set path   [dict get $given --origin]
+    set signal [dict get $given --origin-signal]
+    if {($path eq "") != ($signal eq "")} {
+        error "--origin and --origin-signal go together"
+    }
+    if {$path eq ""} {
+        return 0.0
+    }
+    return [measure::Number [OneValue $path $signal "origin"] "origin"]
+}
 
 proc post::Load {path args} {
     set table [measure::read_table $path]
@@ -242,10 +297,28 @@ proc post::thd {given} {
 }
 
 proc post::gain {given} {
+    set start [expr {[dict get $given --start] + [Origin $given]}]
     dict with given {}
     lassign [Load ${--file} ${--in} ${--out}] t vin vout
     return [list [list ${--name} \
-        [measure::gain_db $t $vin $vout ${--freq} ${--start} ${--periods}]]]
+        [measure::gain_db $t $vin $vout ${--freq} $start ${--periods}]]]
+}
+
+proc post::centre {given} {
+    set start [expr {[dict get $given --start] + [Origin $given]}]
+    dict with given {}
+    lassign [Load ${--file} ${--in} ${--out}] t vin vout
+    lassign [measure::centre $t $vin $vout ${--freq} $start ${--span}] centre gain
+    set result [list [list ${--prefix}_hz $centre] [list ${--prefix}_gain_db $gain]]
+    if {(${--reference} eq "") != (${--reference-signal} eq "")} {
+        error "centre: --reference and --reference-signal go together"
+    }
+    if {${--reference} ne ""} {
+        set reference [measure::Positive \
+            [OneValue ${--reference} ${--reference-signal} "reference"] "reference"]
+        lappend result [list ${--prefix}_agree_pct [expr {100.0 * ($reference / $centre - 1.0)}]]
+    }
+    return $result
 }
 
 proc post::frequency {given} {

@@ -330,6 +330,120 @@ test gain-1.2 {RC low-pass from ngspice} -body {
         2000 0.001 2] -4.1147 0.02
 } -result 1
 
+# Three tones through a band-pass of centre 1987 Hz, Q 2 and peak gain 0.9
+proc bandpass_tones {times centre q gain frequencies} {
+    global pi
+    set vin  {}
+    set vout {}
+    foreach time $times {
+        set a 0.35
+        set b 0.30
+        foreach f $frequencies {
+            set x [expr {$q * ($f / $centre - $centre / $f)}]
+            set a [expr {$a + 0.01 * cos(2.0 * $pi * $f * $time)}]
+            set b [expr {$b + 0.01 * $gain / sqrt(1.0 + $x * $x)
+                * cos(2.0 * $pi * $f * $time - atan($x))}]
+        }
+        lappend vin $a
+        lappend vout $b
+    }
+    return [list $vin $vout]
+}
+
+lassign [bandpass_tones $t2k 1987.0 2.0 0.9 {1800 2000 2200}] centre_in centre_out
+set centre_file [write_table [file join $data centre.txt] {time v(vin) v(bp)} \
+    [list $t2k $centre_in $centre_out]]
+set centre_reference [write_table [file join $data centre_ac.txt] {f0_ac} {{1990.0}}]
+
+test centre-1.1 {centre and peak gain of a known band-pass} -body {
+    lassign [measure::centre $t2k $centre_in $centre_out {1800 2000 2200} 0.003 0.005] \
+        centre gain
+    list [near $centre 1987.0 0.01] [near $gain [expr {20.0 * log10(0.9)}] 0.001]
+} -result {1 1}
+
+test centre-1.2 {tones given in another order} -body {
+    lassign [measure::centre $t2k $centre_in $centre_out {2200 1800 2000} 0.003 0.005] \
+        centre
+    near $centre 1987.0 0.01
+} -result 1
+
+test centre-1.3 {five tones by least squares, centre off the middle tone} -body {
+    lassign [bandpass_tones $t2k 2093.0 2.0 1.0 {1600 1800 2000 2200 2400}] vin vout
+    lassign [measure::centre $t2k $vin $vout {1600 1800 2000 2200 2400} 0.003 0.005] \
+        centre gain
+    list [near $centre 2093.0 0.01] [near $gain 0.0 0.001]
+} -result {1 1}
+
+test centre-1.4 {input and output swapped fail} -body {
+    measure::centre $t2k $centre_out $centre_in {1800 2000 2200} 0.003 0.005
+} -returnCodes error -match glob -result {tones do not fit a band-pass*}
+
+test centre-2.1 {window without whole periods of each tone} -body {
+    measure::centre $t2k $centre_in $centre_out {1800 2000 2200} 0.003 0.004
+} -returnCodes error -match glob -result {*does not hold whole periods of 1800*}
+
+test centre-2.2 {two tones are not enough} -body {
+    measure::centre $t2k $centre_in $centre_out {1800 2200} 0.003 0.005
+} -returnCodes error -result {needs at least three tones, got 2}
+
+test centre-2.3 {a tone that is not there} -body {
+    measure::centre $t2k $centre_in $centre_out {1800 2000 2200 2400} 0.003 0.005
+} -returnCodes error -match glob -result {no tone at 2400* Hz: under 1% of the largest input tone}
+
+test centre-3.1 {post step with the AC reference} -body {
+    lassign [run_post centre --file $centre_file --in v(vin) --out v(bp) \
+        --freq 1800 --freq 2000 --freq 2200 --start 0.003 --span 0.005 \
+        --reference $centre_reference --reference-signal f0_ac --prefix released] \
+        status output errors
+    set found [figures $output]
+    list $status [near [dict get $found released_hz] 1987.0 0.01] \
+        [near [dict get $found released_agree_pct] [expr {100.0 * (1990.0 / 1987.0 - 1.0)}] 1e-3] \
+        [dict exists $found released_gain_db] $errors
+} -result {0 1 1 1 {}}
+
+test centre-3.2 {post step without a reference prints no agreement} -body {
+    lassign [run_post centre --file $centre_file --in v(vin) --out v(bp) \
+        --freq 1800 --freq 2000 --freq 2200 --start 0.003 --span 0.005 --prefix c] \
+        status output
+    list $status [lsort [dict keys [figures $output]]]
+} -result {0 {c_gain_db c_hz}}
+
+test centre-3.3 {reference without its signal fails} -body {
+    post_fails centre --file $centre_file --in v(vin) --out v(bp) \
+        --freq 1800 --freq 2000 --freq 2200 --start 0.003 --span 0.005 \
+        --reference $centre_reference --prefix c
+} -result {failed {post.tcl: centre: --reference and --reference-signal go together}}
+
+set origin_file [write_table [file join $data origin.txt] {t_ready} {{0.002}}]
+
+test centre-3.5 {window counted from an origin} -body {
+    lassign [run_post centre --file $centre_file --in v(vin) --out v(bp) \
+        --freq 1800 --freq 2000 --freq 2200 --start 0.001 --span 0.005 \
+        --origin $origin_file --origin-signal t_ready --prefix c] status output errors
+    list $status [near [dict get [figures $output] c_hz] 1987.0 0.01] $errors
+} -result {0 1 {}}
+
+test centre-3.6 {an origin that moves the window off the record fails} -body {
+    post_fails centre --file $centre_file --in v(vin) --out v(bp) \
+        --freq 1800 --freq 2000 --freq 2200 --start 0.004 --span 0.005 \
+        --origin $origin_file --origin-signal t_ready --prefix c
+} -match glob -result {failed *}
+
+test gain-2.1 {gain window counted from an origin, and the origin alone fails} -body {
+    lassign [run_post gain --file $gain_file --in v(vin) --out v(bp) --freq 2000 \
+        --start -0.001 --periods 10 --origin $origin_file --origin-signal t_ready \
+        --name g] status output
+    list $status [near [dict get [figures $output] g] -6.0206 0.01] \
+        [post_fails gain --file $gain_file --in v(vin) --out v(bp) --freq 2000 \
+            --start 0.001 --periods 10 --origin $origin_file --name g]
+} -result {0 1 {failed {post.tcl: --origin and --origin-signal go together}}}
+
+test centre-3.4 {garbled table fails} -body {
+    post_fails centre --file [file join $cases non_numeric.txt] --in v(vin) \
+        --out v(bp) --freq 1800 --freq 2000 --freq 2200 --start 0.003 \
+        --span 0.005 --prefix c
+} -match glob -result {failed *}
+
 test thd-1.1 {1.0% second harmonic} -body {
     set thd [measure::thd $t2k $sine_1pct 2000 0.0013 10]
     list [near $thd 1.0 0.02] $thd
@@ -443,6 +557,38 @@ test startup-1.2 {logistic growth to 90%} -body {
     set periods [measure::startup_periods $t_osc $grown 1e-4 0.35 0.005]
     list $expected [near $periods $expected 0.01]
 } -result {8 1}
+
+# A settling swing of 0.3 V just after enable, then the logistic growth
+test startup-1.5 {an early settling swing before the oscillation} -body {
+    set glitch {}
+    foreach time $t_osc value $grown {
+        if {$time > 1e-4 && $time < 6e-4} {
+            set value [expr {$value + 0.3 * sin(2.0 * $pi * ($time - 1e-4) / 5e-4)}]
+        }
+        lappend glitch $value
+    }
+    set plain [measure::startup_periods $t_osc $grown 1e-4 0.35 0.005]
+    set swung [measure::startup_periods $t_osc $glitch 1e-4 0.35 0.005]
+    list [near $plain 8 0.01] [near $swung $plain 0.01]
+} -result {1 1}
+
+# A slow swing of 1 ms after enable, then an oscillation from 0.3 V that decays to 0.2 V
+test startup-1.6 {a slow settling swing, then an oscillation that starts above its final amplitude} -body {
+    set t [irregular_times 0.02 2e-6 16]
+    set values {}
+    foreach time $t {
+        set value 0.35
+        if {$time > 1e-4 && $time < 1.1e-3} {
+            set value [expr {$value + 0.25 * sin(2.0 * $pi * ($time - 1e-4) / 1e-3)}]
+        } elseif {$time >= 1.2e-3} {
+            set x [expr {$time - 1.2e-3}]
+            set value [expr {$value - (0.2 + 0.1 * exp(-$x / 1e-3)) * sin(2.0 * $pi * 2000 * $x)}]
+        }
+        lappend values $value
+    }
+    # The first rising crossing of the oscillation is half a period after it starts.
+    near [measure::startup_periods $t $values 1e-4 0.35 0.005] [expr {(1.45e-3 - 1e-4) * 2000}] 0.01
+} -result 1
 
 test startup-1.3 {still growing} -body {
     set t [irregular_times 0.015 2e-6 15]
@@ -694,5 +840,6 @@ test dr-2.5 {noise of zero} -body {
 if {[info exists saved_signoff_dir]} {
     set env(SIGNOFF_DIR) $saved_signoff_dir
 }
+
 cleanupTests
 file delete -force $scratch

@@ -17,6 +17,9 @@ set flop_cell    sg13g2_dfrbpq_1
 set flop_true    {net5}
 set flop_false   {net1 net2}
 
+# Kit cells that hold state, of which only the flop above can be preloaded
+set state_cells  {^sg13g2_(s?df|dl[hl]|s?lgcp|sighold)}
+
 proc fail {message} {
     puts stderr "yosys_to_spice.tcl: $message"
     exit 1
@@ -189,6 +192,9 @@ foreach {cell info} [dict get $module cells] {
     lappend lines [format "%-10s %s %s" $instance [join $terminals] $type]
 
     # Flip-flops and inverters, kept for the preload
+    if {$preload_file ne "" && $type ne $flop_cell && [regexp $state_cells $type]} {
+        fail "cell $cell ($type) holds state that the preload cannot set"
+    }
     if {$type eq $flop_cell} {
         lappend flops [list $instance [lindex [dict get $connections Q] 0]]
     } elseif {$type eq "sg13g2_inv_1"} {

@@ -5,9 +5,10 @@ wakeband calibration logic as kit cells, wake, reset and entry
 
 .include corner.inc
 .include logic.inc
+.include cells.inc
 
 * Every flop starts as a finished search leaves it (code 26, ready high,
-* clock gate closed), because a whole search takes about 40 ms of transient,
+* clock gate shut), because a whole search takes about 40 ms of transient,
 * which is hours in kit cells. The search itself is run on the same netlist
 * in Icarus.
 .include $ROOT/build/logic/wakeband_cal_ready.ic
@@ -16,7 +17,7 @@ wakeband calibration logic as kit cells, wake, reset and entry
 .param edge      = 2u
 .param t_cal     = 200u
 .param t_off     = 400u
-.param t_on      = 450u
+.param t_on      = 500u
 .param t_stop    = 1.8m
 
 .csparam supply  = {vsupply}
@@ -70,7 +71,7 @@ xloady   loady     ready     vdd 0 sg13g2_inv_1
 
 .control
 set num_threads = 1
-save v(clk) v(enable) v(calibrate) v(xcal.gclk) i(vlogic)
+save v(clk) v(enable) v(calibrate) v(xcal.gclk) v(xcal.fclk) i(vlogic)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(rst) v(clamp) v(osc) v(kick) v(comp_en) v(ready)
 tran 1u $&t_stop 0 10u
@@ -85,8 +86,10 @@ let points    = length(time)
 let later     = time[1, points - 1]
 let clk_high  = v(clk) gt half
 let gclk_high = v(xcal.gclk) gt half
+let fclk_high = v(xcal.fclk) gt half
 let clk_rise  = clk_high[1, points - 1] gt clk_high[0, points - 2]
 let gclk_rise = gclk_high[1, points - 1] gt gclk_high[0, points - 2]
+let fclk_rise = fclk_high[1, points - 1] gt fclk_high[0, points - 2]
 
 * ----------------------------------------------------------------------------
 * Held state and clock gate
@@ -95,9 +98,11 @@ let idle       = later lt t_cal
 let woken      = (later gt t_cal) & (later lt t_off)
 let clk_idle   = (points - 1) * mean(clk_rise * idle)
 let gclk_idle  = (points - 1) * mean(gclk_rise * idle)
+let fclk_idle  = (points - 1) * mean(fclk_rise * idle)
 let gclk_woken = (points - 1) * mean(gclk_rise * woken)
 echo "result clk_edges_idle = $&clk_idle"
 echo "result gclk_edges_idle = $&gclk_idle"
+echo "result fclk_edges_idle = $&fclk_idle"
 echo "result gclk_edges_woken = $&gclk_woken"
 
 let held = 0
@@ -150,12 +155,17 @@ meas tran t_enable when v(enable) = half rise = 1
 meas tran t_rst    when v(rst)    = half fall = 1
 meas tran t_clamp  when v(clamp)  = half fall = 1
 meas tran t_osc    when v(osc)    = half rise = 2
-meas tran t_kick   when v(kick)   = half fall = 2
+meas tran t_kick   when v(kick)   = half rise = 2
+meas tran t_unkick when v(kick)   = half fall = 2
 let rst_cycles   = (points - 1) * mean(clk_rise * (later gt t_enable) * (later le t_rst))
 let clamp_cycles = (points - 1) * mean(clk_rise * (later gt t_rst) * (later le t_clamp))
-let kick_cycles  = (points - 1) * mean(clk_rise * (later gt t_osc) * (later le t_kick))
+let mode_cycles  = (points - 1) * mean(clk_rise * (later gt t_clamp) * (later le t_osc))
+let arm_cycles   = (points - 1) * mean(clk_rise * (later gt t_osc) * (later le t_kick))
+let kick_cycles  = (points - 1) * mean(clk_rise * (later gt t_kick) * (later le t_unkick))
 echo "result rst_cycles = $&rst_cycles"
 echo "result clamp_cycles = $&clamp_cycles"
+echo "result mode_cycles = $&mode_cycles"
+echo "result arm_cycles = $&arm_cycles"
 echo "result kick_cycles = $&kick_cycles"
 
 * ----------------------------------------------------------------------------
@@ -175,7 +185,7 @@ echo "result undefined_levels = $&undefined"
 * ----------------------------------------------------------------------------
 * Checks
 * ----------------------------------------------------------------------------
-if clk_idle > 4 & gclk_idle = 0 & ready_idle > half & held = 26
+if clk_idle > 4 & gclk_idle = 0 & fclk_idle = 0 & ready_idle > half & held = 26
   echo "check clock_gate pass"
 else
   echo "check clock_gate fail"
@@ -190,7 +200,7 @@ if reset_code = 26 & reset_outputs = 6
 else
   echo "check enable_low fail"
 end
-if rst_cycles = 32 & clamp_cycles = 8 & kick_cycles = 2
+if rst_cycles = 32 & clamp_cycles = 8 & mode_cycles = 1 & arm_cycles = 1 & kick_cycles = 2
   echo "check phases pass"
 else
   echo "check phases fail"

@@ -5,9 +5,10 @@ wakeband calibration logic as kit cells, smoke run
 
 .include corner.inc
 .include logic.inc
+.include cells.inc
 
 * Every flop starts as a finished search leaves it (code 26, ready high,
-* clock gate closed). The search itself is run on the same netlist in
+* clock gate shut). The search itself is run on the same netlist in
 * Icarus, and gate_sequence.sp takes the kit cells through calibrate,
 * enable low and the entry sequence.
 .include $ROOT/build/logic/wakeband_cal_ready.ic
@@ -62,24 +63,31 @@ xloady   loady     ready     vdd 0 sg13g2_inv_1
 
 .control
 set num_threads = 1
-save v(clk) v(xcal.gclk) i(vlogic)
+save v(clk) v(xcal.gclk) v(xcal.fclk) i(vlogic)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(rst) v(clamp) v(osc) v(kick) v(comp_en) v(ready)
 tran 1u $&t_stop 0 10u
 let half = supply / 2
 
 * ----------------------------------------------------------------------------
-* Clock and gated clock
+* Clock, gated clock and enable flop clock
 * ----------------------------------------------------------------------------
 * Rising edges are counted on the saved points as crossings of half the
 * supply.
 let points    = length(time)
 let clk_high  = v(clk) gt half
 let gclk_high = v(xcal.gclk) gt half
+let fclk_high = v(xcal.fclk) gt half
 let clk_edges  = (points - 1) * mean(clk_high[1, points - 1] gt clk_high[0, points - 2])
 let gclk_edges = (points - 1) * mean(gclk_high[1, points - 1] gt gclk_high[0, points - 2])
+let fclk_edges = (points - 1) * mean(fclk_high[1, points - 1] gt fclk_high[0, points - 2])
+meas tran gclk_peak max v(xcal.gclk) from = 10u to = $&t_stop
+meas tran fclk_peak max v(xcal.fclk) from = 10u to = $&t_stop
 echo "result clk_edges = $&clk_edges"
 echo "result gclk_edges = $&gclk_edges"
+echo "result fclk_edges = $&fclk_edges"
+echo "result gclk_peak_v = $&gclk_peak"
+echo "result fclk_peak_v = $&fclk_peak"
 
 * ----------------------------------------------------------------------------
 * Held outputs
@@ -114,7 +122,8 @@ echo "result idle_na = $&idle_na"
 * ----------------------------------------------------------------------------
 * Checks
 * ----------------------------------------------------------------------------
-if clk_edges > 15 & gclk_edges = 0
+* Neither gate output may move more than a tenth of the supply.
+if clk_edges > 15 & gclk_edges = 0 & fclk_edges = 0 & gclk_peak < 0.1 * supply & fclk_peak < 0.1 * supply
   echo "check clock_gate pass"
 else
   echo "check clock_gate fail"

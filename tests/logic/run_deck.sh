@@ -27,7 +27,7 @@ case $corner in
 esac
 
 for file in "$logic/target.inc" "$logic/cosim_path.inc" "$logic/wakeband_cal.spice" \
-            "$logic/wakeband_cal_ready.ic"; do
+            "$logic/wakeband_cal_ready.ic" "$root/benches/logic_cosim.spice"; do
     if [ ! -f "$file" ]; then
         echo "run_deck.sh: $file is missing, run make logic" >&2
         exit 2
@@ -49,14 +49,16 @@ cat > "$run/corner.inc" <<INC
 .temp $temp
 INC
 
-# The cosim cell is included by its absolute path on purpose, so that every
-# run also checks that its own relative include resolves from elsewhere.
+# The co-simulation and the cell netlist both define wakeband_cal, so a deck
+# includes cosim.inc or cells.inc after logic.inc. The co-simulation is
+# included by its absolute path on purpose, so that every run also checks
+# that its own relative include resolves from elsewhere.
 cat > "$run/logic.inc" <<INC
 .include $logic/target.inc
 .include $PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $root/cells/logic_cosim.spice
-.include $logic/wakeband_cal.spice
 INC
+echo ".include $root/benches/logic_cosim.spice" > "$run/cosim.inc"
+echo ".include $logic/wakeband_cal.spice" > "$run/cells.inc"
 
 # Simulation
 cd "$run"

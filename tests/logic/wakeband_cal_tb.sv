@@ -6,21 +6,28 @@
 
 module wakeband_cal_tb;
 
-    parameter int unsigned TARGET = 131;
+    parameter int unsigned TARGET      = 130;
+    parameter int unsigned TARGET_FINE = 261;
 
-    localparam real         CLK_HZ     = 32768.0;
-    localparam real         CLK_NS     = 1.0e9 / CLK_HZ;
-    localparam int unsigned PERIODS    = 8;
+    localparam real         CLK_HZ       = 32768.0;
+    localparam real         CLK_NS       = 1.0e9 / CLK_HZ;
+    localparam int unsigned PERIODS      = 8;
+    localparam int unsigned PERIODS_FINE = 16;
+    localparam int unsigned FINE_BITS    = 2;
+    localparam logic [5:0]  RESET_CODE   = 6'd26;
 
-    // Oscillator frequency per DAC unit that puts code 26 on the target
-    localparam real         TYPICAL_HZ = PERIODS * CLK_HZ / (TARGET * 90.0);
-    localparam logic [5:0]  RESET_CODE = 6'd26;
+    // Oscillator frequency per DAC unit that puts code 26 half a DAC step
+    // below the frequency the fine target stands for
+    localparam real         CENTRE_HZ  = PERIODS_FINE * CLK_HZ / TARGET_FINE / (1.0 + 1.0 / 180.0);
+    localparam real         TYPICAL_HZ = CENTRE_HZ / 90.0;
 
-    // Phase ends, in clk edges after enable rises
-    localparam int RST_END   = 32;
-    localparam int CLAMP_END = 40;
-    localparam int KICK_END  = 42;
-    localparam int WATCHDOG  = 255;
+    // Entry sequence, in clk edges after enable rises
+    localparam int RST_END    = 32;
+    localparam int CLAMP_END  = 40;
+    localparam int MODE_EDGE  = 41;
+    localparam int KICK_START = 42;
+    localparam int KICK_END   = 44;
+    localparam int WATCHDOG   = 255;
 
     // ------------------------------------------------------------------------
     // Stimulus and device
@@ -41,11 +48,11 @@ module wakeband_cal_tb;
         if (clk_on) clk = ~clk;
     end
 
-    // The synthesised netlist has its target built in.
+    // The synthesised netlist has its targets built in.
 `ifdef GATES
     wakeband_cal dut (
 `else
-    wakeband_cal #(.TARGET(TARGET)) dut (
+    wakeband_cal #(.TARGET(TARGET), .TARGET_FINE(TARGET_FINE)) dut (
 `endif
         .clk, .enable, .calibrate, .comp,
         .code, .rst, .clamp, .osc, .kick, .comp_en, .ready
@@ -72,7 +79,7 @@ module wakeband_cal_tb;
     endtask
 
     // Outputs must stay known once enable has been low.
-    logic       watch_unknown = 1'b0;
+    logic        watch_unknown = 1'b0;
     logic [11:0] outputs;
     assign outputs = {code, rst, clamp, osc, kick, comp_en, ready};
 
@@ -85,8 +92,8 @@ module wakeband_cal_tb;
     int cycle      = 0;
     int rst_fall   = -1;
     int clamp_fall = -1;
-    int osc_rise   = -1;
     int en_rise    = -1;
+    int osc_rises[$];
     int kick_rises[$];
     int kick_falls[$];
     int ready_rises = 0;
@@ -99,8 +106,8 @@ module wakeband_cal_tb;
         cycle      = 0;
         rst_fall   = -1;
         clamp_fall = -1;
-        osc_rise   = -1;
         en_rise    = -1;
+        osc_rises.delete();
         kick_rises.delete();
         kick_falls.delete();
     end
@@ -111,8 +118,8 @@ module wakeband_cal_tb;
             cycle++;
             if (last_rst   === 1'b1 && rst   === 1'b0) rst_fall   = cycle;
             if (last_clamp === 1'b1 && clamp === 1'b0) clamp_fall = cycle;
-            if (last_osc   === 1'b0 && osc   === 1'b1 && osc_rise < 0) osc_rise = cycle;
             if (last_en    === 1'b0 && comp_en === 1'b1 && en_rise < 0) en_rise = cycle;
+            if (last_osc   === 1'b0 && osc   === 1'b1) osc_rises.push_back(cycle);
             if (last_kick  === 1'b0 && kick  === 1'b1) kick_rises.push_back(cycle);
             if (last_kick  === 1'b1 && kick  === 1'b0) kick_falls.push_back(cycle);
         end
@@ -121,16 +128,71 @@ module wakeband_cal_tb;
 
     always @(posedge ready) ready_rises++;
 
-    int gated_edges = 0;
+    int gated_edges  = 0;
+    int enable_edges = 0;
     always @(posedge dut.gclk) gated_edges++;
+    always @(posedge dut.fclk) enable_edges++;
+
+    // Every gated clock pulse, high or low, must be as long as the clk half
+    // period it comes from.
+    realtime gclk_changed = 0;
+    logic    gclk_last    = 1'bx;
+    always @(dut.gclk) begin
+        if (watch_unknown && (gclk_last === 1'b0 || gclk_last === 1'b1)
+                && (dut.gclk === 1'b0 || dut.gclk === 1'b1)
+                && $realtime - gclk_changed < CLK_NS / 2.0 - 1.0)
+            fail($sformatf("gated clock %s pulse of %0.3f ns",
+                           gclk_last ? "high" : "low", $realtime - gclk_changed));
+        gclk_changed = $realtime;
+        gclk_last    = dut.gclk;
+    end
 
     // ------------------------------------------------------------------------
-    // Oscillator arithmetic
+    // Search arithmetic
     // ------------------------------------------------------------------------
 
-    // clk cycles over PERIODS oscillator periods at a code
-    function automatic real count_at(input int c);
-        return PERIODS * CLK_HZ / (unit_hz * (64 + c));
+    function automatic int periods_for(input int bit_index);
+        return (bit_index < FINE_BITS) ? PERIODS_FINE : PERIODS;
+    endfunction
+
+    function automatic int target_for(input int bit_index);
+        return (bit_index < FINE_BITS) ? TARGET_FINE : TARGET;
+    endfunction
+
+    // clk cycles over a number of oscillator periods at a code
+    function automatic real count_at(input int code_value, input int periods);
+        return periods * CLK_HZ / (unit_hz * (64 + code_value));
+    endfunction
+
+    // A count over x clk periods reads floor(x) or floor(x) + 1 with the
+    // phase, so a bit is cleared at every phase for x <= target and kept for
+    // x >= target + 1. This is the set of codes the search can end on.
+    function automatic logic [63:0] possible_codes();
+        logic [63:0] prefixes;
+        logic [63:0] next;
+        int          trial_code;
+        real         count;
+        prefixes = 64'd1;
+        for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+            next = '0;
+            for (int prefix = 0; prefix < 64; prefix++) begin
+                if (prefixes[prefix]) begin
+                    trial_code = prefix | (1 << bit_index);
+                    count = count_at(trial_code, periods_for(bit_index));
+                    if (count > target_for(bit_index))     next[trial_code] = 1'b1;
+                    if (count < target_for(bit_index) + 1) next[prefix]     = 1'b1;
+                end
+            end
+            prefixes = next;
+        end
+        return prefixes;
+    endfunction
+
+    function automatic string code_list(input logic [63:0] codes);
+        string text = "";
+        for (int index = 0; index < 64; index++)
+            if (codes[index]) text = {text, (text == "") ? "" : " ", $sformatf("%0d", index)};
+        return text;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -159,9 +221,6 @@ module wakeband_cal_tb;
             end
         join_any
         disable wait_for;
-
-        // Cell delays let ready and code settle apart in the gate netlist.
-        if (seen) #(100.0);
     endtask
 
     task automatic pulse_calibrate(input real width_ns);
@@ -175,48 +234,51 @@ module wakeband_cal_tb;
                     $sformatf("rst fell at edge %0d, not %0d", rst_fall, RST_END));
         expect_true(clamp_fall == CLAMP_END,
                     $sformatf("clamp fell at edge %0d, not %0d", clamp_fall, CLAMP_END));
-        expect_true(osc_rise == CLAMP_END,
-                    $sformatf("osc rose at edge %0d, not %0d", osc_rise, CLAMP_END));
-        expect_true(en_rise == CLAMP_END,
-                    $sformatf("comp_en rose at edge %0d, not %0d", en_rise, CLAMP_END));
-        expect_true(kick_rises.size() > 0 && kick_rises[0] == CLAMP_END,
-                    "kick did not rise at the end of the clamp");
+        expect_true(osc_rises.size() > 0 && osc_rises[0] == MODE_EDGE,
+                    $sformatf("osc did not rise at edge %0d", MODE_EDGE));
+        expect_true(en_rise == MODE_EDGE,
+                    $sformatf("comp_en rose at edge %0d, not %0d", en_rise, MODE_EDGE));
+        expect_true(kick_rises.size() > 0 && kick_rises[0] == KICK_START,
+                    $sformatf("kick did not rise at edge %0d", KICK_START));
         expect_true(kick_falls.size() > 0 && kick_falls[0] == KICK_END,
-                    "kick was not two cycles long");
+                    $sformatf("kick did not fall at edge %0d", KICK_END));
     endtask
 
+    // The gate shuts on the falling edge that raises ready, so nothing may
+    // be clocked from then on. After a failed search it shuts within two
+    // cycles.
     task automatic check_idle(input logic ready_level, input logic [5:0] held_code);
-        int edges_before;
+        int gated_before;
+        int enable_before;
         logic [11:0] held;
         expect_true(ready === ready_level, $sformatf("ready is %b", ready));
         expect_true(code === held_code, $sformatf("code %0d, expected %0d", code, held_code));
         expect_true({rst, clamp, osc, kick, comp_en} === 5'b00000,
                     $sformatf("rst clamp osc kick comp_en = %b",
                               {rst, clamp, osc, kick, comp_en}));
-        // The synchronisers may still be flushing for a couple of cycles.
-        #(4 * CLK_NS);
-        edges_before = gated_edges;
+        if (!ready_level) #(2 * CLK_NS);
+        #1;
+        gated_before  = gated_edges;
+        enable_before = enable_edges;
         held = outputs;
         #(10.0e6);
-        expect_true(gated_edges == edges_before,
-                    $sformatf("%0d gated clock edges while idle", gated_edges - edges_before));
+        expect_true(gated_edges == gated_before,
+                    $sformatf("%0d gated clock edges while idle", gated_edges - gated_before));
+        expect_true(enable_edges == enable_before,
+                    $sformatf("%0d enable flop clock edges while idle",
+                              enable_edges - enable_before));
         expect_true(outputs === held, "outputs moved while idle");
     endtask
 
     task automatic check_search();
-        int found;
+        logic [63:0] codes;
+        int          found;
+        codes = possible_codes();
         found = code;
-        $display("  code %0d (count %0.2f), next %0d (count %0.2f), oscillator %0.1f Hz",
-                 found, count_at(found), found + 1, count_at(found + 1),
-                 unit_hz * (64 + found));
-
-        // A bit is kept when the count is above TARGET. With one count of
-        // quantisation the code found counts above TARGET and the next one
-        // up below TARGET + 1, which leaves at most two valid codes.
-        expect_true(found == 0  || count_at(found) > TARGET,
-                    "code found counts below the target");
-        expect_true(found == 63 || count_at(found + 1) < TARGET + 1,
-                    "next code up counts above the target");
+        $display("  code %0d at %0.1f Hz, %0.2f%% from the centre, possible codes %s",
+                 found, unit_hz * (64 + found),
+                 100.0 * (unit_hz * (64 + found) / CENTRE_HZ - 1.0), code_list(codes));
+        expect_true(codes[found], "code found is not one the search rule allows");
     endtask
 
     task automatic finish_case();
@@ -243,10 +305,37 @@ module wakeband_cal_tb;
         expect_true(ready_rises == 1, $sformatf("ready rose %0d times", ready_rises));
     endtask
 
+    // Puts the count over the periods of one bit, at its trial code, a tenth
+    // of a count outside the band where the clock phase decides the bit. The
+    // bits above must come out as in the trial code, and no code the rule
+    // allows may differ in them or in the bit itself.
+    task automatic threshold_case(input int trial_code, input int bit_index, input bit kept);
+        bit          seen;
+        logic [63:0] codes;
+        int          upper;
+        real         count;
+        count   = target_for(bit_index) + (kept ? 1.1 : -0.1);
+        unit_hz = periods_for(bit_index) * CLK_HZ / (count * (64 + trial_code));
+        upper   = (trial_code >> bit_index) & ~(kept ? 0 : 1);
+        codes   = possible_codes();
+        for (int index = 0; index < 64; index++)
+            if (codes[index] && (index >> bit_index) != upper)
+                fail($sformatf("case set up wrongly, possible codes %s", code_list(codes)));
+        $display("  bit %0d at code %0d counts %0.2f over %0d periods, target %0d",
+                 bit_index, trial_code, count, periods_for(bit_index), target_for(bit_index));
+        power_up(1'b0);
+        wait_ready(80.0, seen);
+        expect_true(seen, "no ready within 80 ms");
+        check_search();
+        expect_true((code >> bit_index) == upper,
+                    $sformatf("code %0d, bits %0d and up should read %0d", code, bit_index, upper));
+    endtask
+
     task automatic recalibrate_case();
         bit seen;
         logic [5:0] first;
-        unit_hz = TYPICAL_HZ * 0.9493;
+        unit_hz = TYPICAL_HZ;
+        expect_true($countones(possible_codes()) == 1, "more than one code possible");
         power_up(1'b0);
         wait_ready(80.0, seen);
         expect_true(seen, "no ready from the first search");
@@ -262,7 +351,16 @@ module wakeband_cal_tb;
         join
         wait_ready(80.0, seen);
         expect_true(seen, "no ready from the second search");
-        expect_true(kick_rises.size() == 2, $sformatf("%0d kicks", kick_rises.size()));
+        expect_true(kick_rises.size() == 2 && osc_rises.size() == 2,
+                    $sformatf("%0d kicks, %0d oscillator mode entries",
+                              kick_rises.size(), osc_rises.size()));
+        if (kick_rises.size() == 2 && osc_rises.size() == 2 && kick_falls.size() == 2) begin
+            $display("  oscillator mode at edge %0d, kick at edges %0d to %0d",
+                     osc_rises[1], kick_rises[1], kick_falls[1]);
+            expect_true(kick_rises[1] == osc_rises[1] + 1,
+                        "kick not one edge after oscillator mode");
+            expect_true(kick_falls[1] == kick_rises[1] + 2, "kick not two cycles long");
+        end
         expect_true(rst_fall == RST_END && clamp_fall == CLAMP_END,
                     "bulk reset or clamp repeated");
         expect_true(code === first,
@@ -271,9 +369,40 @@ module wakeband_cal_tb;
         check_idle(1'b1, first);
     endtask
 
+    // A calibrate edge at each of 16 phases of clk, some a nanosecond from
+    // an edge, must wake the gate without a short pulse. A fast oscillator
+    // keeps each search short.
+    task automatic wake_phases_case();
+        bit  seen;
+        real phases[16] = '{1.0, CLK_NS / 8, CLK_NS / 4, 3 * CLK_NS / 8,
+                            CLK_NS / 2 - 1.0, CLK_NS / 2 - 0.001, CLK_NS / 2 + 0.001,
+                            CLK_NS / 2 + 1.0, 5 * CLK_NS / 8, 3 * CLK_NS / 4,
+                            7 * CLK_NS / 8, CLK_NS - 1.0, CLK_NS - 0.001, 0.001,
+                            CLK_NS / 3, 2 * CLK_NS / 3};
+        unit_hz = 5000.0 / 90.0;
+        power_up(1'b0);
+        wait_ready(80.0, seen);
+        expect_true(seen, "no ready from the first search");
+        foreach (phases[index]) begin
+            calibrate = 1'b0;
+            @(posedge clk);
+            #(phases[index]);
+            calibrate = 1'b1;
+            #(2.5 * CLK_NS);
+            expect_true(ready === 1'b0, $sformatf("ready high 2.5 cycles after calibrate at %0.3f ns",
+                                                  phases[index]));
+            wait_ready(80.0, seen);
+            expect_true(seen, $sformatf("no ready after calibrate at %0.3f ns", phases[index]));
+            #1;
+        end
+        $display("  %0d wakes, %0d gated clock edges", 16, gated_edges);
+        check_idle(1'b1, code);
+        expect_true(ready_rises == 17, $sformatf("ready rose %0d times", ready_rises));
+    endtask
+
     task automatic pulse_during_search_case();
         bit seen;
-        unit_hz = TYPICAL_HZ * 0.9493;
+        unit_hz = TYPICAL_HZ;
         power_up(1'b0);
         #(20.0e6);
         expect_true(osc === 1'b1 && ready === 1'b0, "search not running at 20 ms");
@@ -291,7 +420,7 @@ module wakeband_cal_tb;
 
     task automatic calibrate_level_case(input logic level);
         bit seen;
-        unit_hz = TYPICAL_HZ * 0.9493;
+        unit_hz = TYPICAL_HZ;
         power_up(level);
         wait_ready(80.0, seen);
         expect_true(seen, "no ready");
@@ -360,7 +489,7 @@ module wakeband_cal_tb;
 
     task automatic enable_low_case();
         bit seen;
-        unit_hz = TYPICAL_HZ * 0.9493;
+        unit_hz = TYPICAL_HZ;
         power_up(1'b0);
         #(25.0e6);
         expect_true(osc === 1'b1, "search not running at 25 ms");
@@ -383,6 +512,19 @@ module wakeband_cal_tb;
         wait_ready(80.0, seen);
         expect_true(seen, "no ready after enable rose again");
         check_phases();
+
+        // From idle, enable low wakes the gate and a rise starts the
+        // sequence on time.
+        #(1.0e6);
+        enable = 1'b0;
+        #1;
+        expect_true({code, rst, clamp, osc, kick, comp_en, ready} ===
+                    {RESET_CODE, 6'b110000}, "outputs not reset from idle");
+        #(3 * CLK_NS);
+        enable = 1'b1;
+        wait_ready(80.0, seen);
+        expect_true(seen, "no ready after enable rose from idle");
+        check_phases();
     endtask
 
     task automatic enable_low_at_start_case();
@@ -398,12 +540,45 @@ module wakeband_cal_tb;
                     {RESET_CODE, 6'b110000}, $sformatf("outputs %b", outputs));
     endtask
 
+    // Dumps every net of the logic, down into the cell models, from just
+    // after ready for the given span and one clk period more, for
+    // tcl/transitions.tcl to count.
+    task automatic quiet_after_ready_case();
+        bit    seen;
+        string path;
+        real   span;
+        logic [11:0] held;
+        if (!$value$plusargs("vcd=%s", path)) begin
+            fail("no dump file given (+vcd=FILE)");
+            return;
+        end
+        if (!$value$plusargs("span=%f", span) || span <= 0.0) begin
+            fail("no span given (+span=SECONDS)");
+            return;
+        end
+        unit_hz = TYPICAL_HZ;
+        power_up(1'b0);
+        wait_ready(80.0, seen);
+        expect_true(seen, "no ready within 80 ms");
+        if (!seen) return;
+        #1;
+        $dumpfile(path);
+        $dumpvars(0, dut);
+        held = outputs;
+        $display("  dump from %0.6f ms, %0.3f ms after enable", $realtime / 1.0e6,
+                 ($realtime - enable_time) / 1.0e6);
+        #(span * 1.0e9 + CLK_NS);
+        $dumpflush;
+        expect_true(outputs === held, "outputs moved after ready");
+        expect_true(clk_on === 1'b1, "clk stopped");
+    endtask
+
     initial begin
         if (!$value$plusargs("case=%s", case_name)) begin
             $display("FAIL no case given (+case=NAME)");
             $finish;
         end
-        $display("case %s, TARGET %0d", case_name, TARGET);
+        $display("case %s, TARGET %0d, TARGET_FINE %0d", case_name, TARGET, TARGET_FINE);
         if (case_name == "search_typical") search_case(1.00);
         else if (case_name == "search_17pct_slow") search_case(0.83);
         else if (case_name == "search_17pct_fast") search_case(1.17);
@@ -411,7 +586,12 @@ module wakeband_cal_tb;
         else if (case_name == "search_20pct_fast") search_case(1.20);
         else if (case_name == "search_below_range") search_case(0.65);
         else if (case_name == "search_above_range") search_case(1.45);
+        else if (case_name == "threshold_coarse_kept") threshold_case(28, 2, 1'b1);
+        else if (case_name == "threshold_coarse_cleared") threshold_case(28, 2, 1'b0);
+        else if (case_name == "threshold_fine_kept") threshold_case(27, 0, 1'b1);
+        else if (case_name == "threshold_fine_cleared") threshold_case(27, 0, 1'b0);
         else if (case_name == "recalibrate") recalibrate_case();
+        else if (case_name == "wake_phases") wake_phases_case();
         else if (case_name == "calibrate_during_search") pulse_during_search_case();
         else if (case_name == "calibrate_high_at_enable") calibrate_level_case(1'b1);
         else if (case_name == "calibrate_low_at_enable") calibrate_level_case(1'b0);
@@ -421,6 +601,7 @@ module wakeband_cal_tb;
         else if (case_name == "dead_oscillator") dead_oscillator_case();
         else if (case_name == "enable_low") enable_low_case();
         else if (case_name == "enable_low_at_start") enable_low_at_start_case();
+        else if (case_name == "quiet_after_ready") quiet_after_ready_case();
         else fail({"unknown case ", case_name});
         finish_case();
     end

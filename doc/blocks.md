@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-Three plain blocks sit around the biquad. The bias block turns the 100 nA reference current into the DDTA, comparator and DAC bias currents and makes the mid-supply reference vcm. The comparator squares the band-pass output in oscillator mode for the calibration logic. The DAC sets Iset of both DDTAs from the 6-bit trim code. Each is one hand-written subcircuit in cells/ (bias.spice, comparator.spice, dac.spice) built from kit devices, with junction areas computed by the kit from w and ng and with estimated wire loads in their own section at the end.
+Three plain blocks sit around the biquad. The bias block turns the 100 nA reference current into the DDTA, comparator and DAC bias currents, makes the mid-supply reference vcm and a filtered copy of it, vcmf, for the input plates. The comparator squares the band-pass output in oscillator mode for the calibration logic. The DAC sets Iset of both DDTAs from the 6-bit trim code. Each is one hand-written subcircuit in cells/ (bias.spice, comparator.spice, dac.spice) built from kit devices, with junction areas computed by the kit from w and ng and with estimated wire loads in their own section at the end.
 
 Thick-oxide devices are used wherever a device must be off in some state, because at ff_hot a thin-oxide nfet leaks about 1 nA per um of width at VGS = 0 and the thick-oxide devices leak femtoamperes. Thin-oxide devices are used where the 0.65 V supply at ss_cold leaves no room for the thick-oxide threshold. Every figure below is from the schematic.
 
@@ -10,11 +10,13 @@ Thick-oxide devices are used wherever a device must be off in some state, becaus
 
 ### 2.1 Function
 
-The reference current is drawn out of iref by the chip's sink and flows through a pfet diode of ten 10 nA units. That diode stays on iref in every state, so the sink always sees a defined node. Its gate line reaches the pfet mirrors through a transmission gate. A pfet mirror of one unit sources iu into the DAC, and one of two units feeds a thick-oxide nfet diode of four 5 nA units, whose copies sink ida, idb and icmp (four units each) and the 10 nA tail of the vcm buffer.
+The reference current is drawn out of iref by the chip's sink and flows through a pfet diode of ten 10 nA units. That diode stays on iref in every state, so the sink always sees a defined node. Its gate line reaches the pfet mirrors through a transmission gate. A pfet mirror of four units sources iu into the DAC, and one of two units feeds a thick-oxide nfet diode of four 5 nA units. Copies of that diode sink ida (six units), idb (twelve units), icmp (four units) and the 10 nA tail of the vcm buffer. idb is twice ida because the noise of DDA B reaches bp over the whole band.
 
 vcm comes from a divider of two identical pfet strings, each of four series diodes in its own n-well tied to the string's upper end. Both strings see the same terminal voltages only at vdd/2, whatever their current, so the divider is exact at every corner and its current can be small. A five-transistor follower buffers it onto 11.6 pF of cap_cmim decoupling, split between vdd and vss so that vcm follows vdd/2 at high frequency. The mirror and the inverting input of the follower are three times the non-inverting side. At rest the pair balances at equal current density, and at enable the whole tail reaches the non-inverting side, so the output sources three times the tail while it slews from vss. vb is strapped to vss in metal.
 
-When en is low the pfet gate line is pulled to vdd, the nfet gate line, the divider tap and vcm are pulled to vss, and the divider is opened at its top. No output carries current and every gate line is held. The floating-bulk reset is timed by the logic, not by this block.
+vcmf feeds only the DDTA input plates that never switch. It is joined to vcm by a pseudo-resistor of two anti-parallel thick-oxide pfet diodes and carries 9.7 pF of its own decoupling, so neither the divider nor the buffer reaches the plates in the band. While rst is high an nfet shorts vcmf to vcm, so every enable starts vcmf at vcm. After rst falls vcmf drifts slowly, which moves no operating point because the plates pass only its AC part.
+
+When en is low the pfet gate line is pulled to vdd, the nfet gate line, the divider tap and vcm are pulled to vss, and the divider is opened at its top. No output carries current and every gate line is held. rst comes from the logic, which times it for the DDTA bulks as well.
 
 ### 2.2 Ports
 
@@ -24,11 +26,14 @@ The ports are listed below in order.
 |---|---|---|
 | iref | input | 100 nA at 27 C, proportional to absolute temperature, drawn out by the chip's sink |
 | en | input | logic level, low turns every bias off |
-| vcm | output | vdd/2, decoupled, for capacitor plates and switch ends only |
+| rst | input | logic level, high shorts vcmf to vcm |
+| vcm | output | vdd/2, decoupled, for switch ends, the comparator and the DDTA oscillator reference |
+| vcmf | output | vcm behind a pseudo-resistor into 9.7 pF, for the fixed input plates only |
 | vb | output | gate bias of the bulk-driven pfets, strapped to vss |
-| ida, idb | output | 20 nA each, sunk from the DDTA ibias pins |
+| ida | output | 30 nA, sunk from the ibias pin of DDTA A |
+| idb | output | 60 nA, sunk from the ibias pin of DDTA B |
 | icmp | output | 20 nA, sunk from the comparator ibias pin |
-| iu | output | 10 nA, sourced into the DAC iu pin |
+| iu | output | 40 nA, sourced into the DAC iu pin |
 | vdd, vss | supply | 0.65 V to 0.75 V |
 
 ### 2.3 Devices
@@ -38,36 +43,53 @@ Devices are listed below with their sizes in um and the reason for each. A width
 | Instances | Device | W / L, ng | Reason |
 |---|---|---|---|
 | xref | sg13_lv_pmos | 10 / 10, 10 | ten 10 nA units, VSG 0.40 V at ss_cold |
-| xiu, xnfeed | sg13_lv_pmos | 1 / 10 and 2 / 10, 2 | one and two units of the reference, long for matching |
+| xiu | sg13_lv_pmos | 4 / 10, 4 | four units, charges the DAC gate line in 0.3 ms at ss_cold |
+| xnfeed | sg13_lv_pmos | 2 / 10, 2 | two units into the nfet diode |
 | xpgn, xpgp, xpgoff | lv nmos and pmos | 0.5 / 0.5 | gate line pass and pull-up, they carry no DC current |
-| xndiode, xida, xidb, xicmp | sg13_hv_nmos | 40 / 2.5, 4 | 5 nA units with VGS near 0.5 V at ss_cold, which keeps the diode saturated at ff_hot |
+| xndiode, xicmp | sg13_hv_nmos | 40 / 2.5, 4 | 5 nA units with VGS near 0.5 V at ss_cold, which keeps the diode saturated at ff_hot |
+| xida | sg13_hv_nmos | 60 / 2.5, 6 | six units |
+| xidb | sg13_hv_nmos | 120 / 2.5, 12 | twelve units |
 | xrefa1 to xrefb4 | sg13_lv_pmos | 0.15 / 10 | four in series per string, near 4 nA at ff_hot and 14 pA at ss_cold |
 | xbfina, xbfinb | sg13_lv_nmos | 0.15 / 10 | follower input, the series pair holds VGS near 4 UT at ff_hot |
 | xbfouta, xbfoutb | sg13_lv_nmos | 0.45 / 10, 3 | three units, balances the pair at equal density |
 | xbfld, xbfmr | sg13_lv_pmos | 2 / 8 and 6 / 8, 3 | one and three units, the output slews at three times the tail |
 | xbftail | sg13_hv_nmos | 20 / 2.5, 2 | two units, 10 nA |
 | xcdhi, xcdlo | cap_cmim | 62 / 62 | 5.8 pF each, bottom plates on the rails |
+| xrcf1, xrcf2 | sg13_hv_pmos | 1 / 1 | pseudo-resistor from vcm to vcmf, as the DDTA bulks |
+| xrcfsw | sg13_lv_nmos | 2 / 0.5 | vcmf reset, VGS near -vdd/2 when off |
+| xcdf | cap_cmim | 80 / 80 | 9.7 pF on vcmf |
 | xenp, xenn, off devices | hv pmos and nmos | 1 to 2 / 0.4 to 0.45 | femtoampere leakage when off |
 
 ### 2.4 Performance
 
-The figures below were measured with char/bias_tb.sp through char/run_block.sh, in the run folders build/char/bias_tb/tt, ss_cold, ff_hot and ff_hot_low. The testbench sinks iref with a current proportional to absolute temperature, drives en through a kit buffer, loads ida, idb and icmp with copies of the DDTA bias diode, feeds iu into the DAC itself, and puts 2 pF of plates on vcm. Start-up is the time from the en edge until the last output is within 2% of its final current and vcm within 10 mV of vdd/2, starting from the operating point with en low.
+The figures below were measured with char/bias_tb.sp through char/run_block.sh, in the run folders build/char/bias_tb/tt, ss_cold, ff_hot and ff_hot_low. The tt, ss_cold and ff_hot_low runs are from `make blocks`, the ff_hot run from `char/run_block.sh bias_tb ff_hot`. The testbench sinks iref with a current proportional to absolute temperature, drives en and rst through kit buffers, loads ida and idb with copies of the DDTA bias diode and icmp with a copy of the comparator's, feeds iu into the DAC itself, and puts 5 pF on vcmf for the plates it feeds in series with their bulks. The operating point and the AC runs have en high and rst low, with a 1 TH inductor from vcmf to vcm that holds vcmf at DC where the reset leaves it.
+
+The transient starts from zero under a 20 us supply ramp with en low and rst high. en rises at 0.2 ms and rst falls 32 clk cycles (0.98 ms) later, as the logic drives them. Start-up is the time from the en edge until ida, idb, icmp and iu are within 2% of their final currents and vcm and vcmf within 10 mV of vdd/2. The en-low figures are read 10 us before the edge. They are bounds, because the nodes of a block that is off are still settling on femtoamperes 0.18 ms after the ramp.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
-| ida, idb, icmp | 19.94 nA | 17.84 nA | 23.10 nA | 22.97 nA |
-| iu | 9.99 nA | 9.03 nA | 11.46 nA | 11.45 nA |
-| Supply current, iref included | 140.3 nA | 126.3 nA | 164.3 nA | 162.2 nA |
+| ida | 29.92 nA | 26.77 nA | 34.67 nA | 34.47 nA |
+| idb | 59.76 nA | 53.47 nA | 69.24 nA | 68.85 nA |
+| icmp | 19.94 nA | 17.84 nA | 23.10 nA | 22.97 nA |
+| iu | 39.96 nA | 36.13 nA | 45.86 nA | 45.78 nA |
+| Supply current, iref included | 170.2 nA | 153.4 nA | 198.7 nA | 196.6 nA |
 | Supply current less iref and iu | 30.3 nA | 26.2 nA | 38.5 nA | 36.5 nA |
 | vcm current (divider and follower) | 10.3 nA | 8.2 nA | 15.5 nA | 13.6 nA |
+| VSG of the reference diode | 0.341 V | 0.403 V | 0.263 V | 0.263 V |
 | vcm - vdd/2 | +0.35 mV | -0.58 mV | +2.33 mV | +2.41 mV |
-| vcm impedance at 2 kHz | 4.1 MOhm | 4.6 MOhm | 3.9 MOhm | 4.2 MOhm |
-| Start-up from en | 0.29 ms | 0.39 ms | 0.27 ms | 0.22 ms |
-| ida, idb, icmp with en low | 0.3 pA | 0.03 pA | 21 pA | 21 pA |
-| iu with en low | 0.5 pA | 0.05 pA | 14 pA | 13 pA |
-| Supply current less iref, en low | 0.05 nA | 0.003 nA | 1.8 nA | 1.8 nA |
+| vcm impedance at 2 kHz | 4.4 MOhm | 5.0 MOhm | 4.1 MOhm | 4.5 MOhm |
+| vcmf / vcm at 200 Hz | 3.2e-4 | 3.4e-4 | 3.6e-3 | 4.4e-3 |
+| vcmf / vcm at 2 kHz | 3.2e-4 | 3.4e-4 | 4.7e-4 | 5.6e-4 |
+| Start-up from en | 0.56 ms | 0.73 ms | 0.52 ms | 0.41 ms |
+| vcmf - vcm, 0.1 ms after rst falls | -0.48 mV | -1.36 mV | -0.50 mV | -0.18 mV |
+| vcmf - vcm, 1.1 ms after rst falls | -0.61 mV | -1.61 mV | -0.68 mV | -0.24 mV |
+| ida, idb, icmp with en low, at most | 21, 26, 13 pA | 18, 23, 12 pA | 35, 66, 24 pA | 35, 66, 24 pA |
+| iu with en low, at most | 2.3 pA | 0.26 pA | 55 pA | 53 pA |
+| Supply current less iref, en low, at most | 0.025 nA | 0.002 nA | 1.84 nA | 1.81 nA |
 
-The supply current is the current into the block's vdd pin. The currents sunk through ida, idb and icmp come from the supplies of the DDTAs and the comparator and are not in it. With en low the reference diode still carries the chip's reference current, which is the only current left besides leakage. The vcm impedance is set by the follower and the decoupling together, and a charge of 10 fC placed on vcm moves it by under 1 mV.
+The supply current is the current into the block's vdd pin. The currents sunk through ida, idb and icmp come from the supplies of the DDTAs and the comparator and are not in it. With en low the reference diode still carries the chip's reference current, which is the only current left besides leakage. In the core the power bench (`signoff sim signoff/wakeband.toml power --corner tt`) reads 170.2 nA in the block's devices on vdd, as the block run does.
+
+The last output to settle is vcm at every corner, because at enable it charges vcmf and the plates through the reset switch as well as its own decoupling. Start-up ends at least 0.24 ms before rst falls. At tt and ss_cold the share of vcm at vcmf is flat from 200 Hz to 2 kHz and is set by the capacitance across the pseudo-resistor. At the hot corners the pseudo-resistor puts the corner near 1 Hz. Within 0.1 ms of the fall of rst vcmf moves below vcm by up to 1.4 mV, and the gap grows by at most 0.3 mV over the next millisecond.
 
 ## 3 Comparator
 
@@ -75,7 +97,7 @@ The supply current is the current into the block's vdd pin. The currents sunk th
 
 The comparator is a thin-oxide nfet pair with pfet loads that are cross-coupled at 4/3 of the diodes. The latch trips where the pair currents differ by that ratio, about 6 mV. Copies of both load currents meet at the second-stage node, which swings rail to rail, and a thick-oxide inverter drives out. out is high when inp is above inn.
 
-The 20 nA drawn out of ibias passes a pfet diode of the same unit as the DDTA bias diode. A half-size copy feeds a thick-oxide nfet diode, whose copies set the 25 nA tail and the second-stage sink. The bias block keeps sinking from ibias while the comparator is off, so the diode and its copy are cut at their sources by thick-oxide pfets of equal current density, whose 1 mV drop cancels. When en is low, ibias and the nfet gate line are pulled to vss, both latch nodes and the second-stage node are pulled to vdd, and out is driven low.
+The 20 nA drawn out of ibias passes a pfet diode of 2 um by 8 um. A half-size copy feeds a thick-oxide nfet diode, whose copies set the 25 nA tail and the second-stage sink. The bias block keeps sinking from ibias while the comparator is off, so the diode and its copy are cut at their sources by thick-oxide pfets of equal current density, whose 1 mV drop cancels. When en is low, ibias and the nfet gate line are pulled to vss, both latch nodes and the second-stage node are pulled to vdd, and out is driven low.
 
 Load channels shorter than 2 um leak enough at ff_hot to shrink the hysteresis there, and longer ones slow the latch. The pair is narrow, so that its VDS stays above 4 UT at ff_hot while the tail keeps 4.7 UT at ss_cold.
 
@@ -98,19 +120,20 @@ Devices are listed below with their sizes in um and the reason for each.
 
 | Instances | Device | W / L, ng | Reason |
 |---|---|---|---|
-| xdiode, xfeed | sg13_lv_pmos | 2 / 8 and 1 / 8 | bias diode as in the DDTA, and a half copy |
+| xdiode, xfeed | sg13_lv_pmos | 2 / 8 and 1 / 8 | bias diode, and a half copy |
 | xswd, xswf | sg13_hv_pmos | 10 / 0.4 and 5 / 0.4 | source switches at equal density, 1 mV drop at ss_cold |
 | xndiode, xtail | sg13_hv_nmos | 10 / 2.5, 2 and 25 / 2.5, 5 | 5 nA units, VGS 0.5 V at ss_cold, 25 nA tail |
 | xinp, xinn | sg13_lv_nmos | 2 / 5 | VGS 0.21 V at ss_cold, VDS above 4 UT at ff_hot |
 | xld1, xld2 | sg13_lv_pmos | 1.5 / 2, 3 | diode loads, three units |
 | xcc1, xcc2 | sg13_lv_pmos | 2 / 2, 4 | cross-coupled, four units, sets the hysteresis |
+| xcx1, xcx2 | cap_cmim | 11.5 / 11.5 | 200 fF on each latch node, slows it for the step control (Design failures, section 1.2) |
 | xm3, xm4 | sg13_lv_pmos | 1.5 / 2, 3 | second-stage copies of the loads |
 | xn3, xn4 | sg13_hv_nmos | 8 / 1 | small gate area on the rising path, no leakage from y when off |
 | xoutp, xoutn | hv pmos and nmos | 2 / 0.4 and 1 / 0.45 | no crossbar current on the slow edge at y |
 
 ### 3.4 Performance
 
-The figures below were measured with char/comparator_tb.sp through char/run_block.sh at the four corners, after the 200 fF latch capacitors were added (see the design failure notes). ibias is sunk by a copy of the bias block's thick-oxide mirror, en is driven by a kit buffer, inp and inn are fed through 100 kOhm, and out is loaded by sg13g2_buf_1. The trip points are read on a triangle of 60 mV in 1 ms, which adds at most 0.3 mV of delay to them. Delay is the time from inp crossing its trip point to out crossing vdd/2. The 50 mV sine at 1.4 kHz has the slowest slope of the input range.
+The figures below were measured with char/comparator_tb.sp through char/run_block.sh, in the run folders build/char/comparator_tb/tt, ss_cold and ff_hot_low from `make blocks` and build/char/comparator_tb/ff_hot from `char/run_block.sh comparator_tb ff_hot`. ibias is sunk by a copy of the bias block's thick-oxide mirror, en is driven by a kit buffer, inp and inn are fed through 100 kOhm, and out is loaded by sg13g2_buf_1. The trip points are read on a triangle of 60 mV in 1 ms, which adds at most 0.3 mV of delay to them. Delay is the time from inp crossing its trip point to out crossing vdd/2. The 50 mV sine at 1.4 kHz has the slowest slope of the input range.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
@@ -120,18 +143,18 @@ The figures below were measured with char/comparator_tb.sp through char/run_bloc
 | Delay, 300 mV at 2.5 kHz, rise / fall | 7.8 / 7.5 us | 9.0 / 8.6 us | 6.0 / 6.0 us | 5.5 / 5.5 us |
 | Edges in two periods at 300 mV, up / down | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 |
 | out 10% to 90%, rise / fall | 229 / 214 ns | 203 / 235 ns | 192 / 180 ns | 237 / 219 ns |
-| out high, below vdd | 1.2 mV | 1.6 mV | 1.3 uV | 1.2 mV |
+| Overshoot of out above vdd at the rising edge | 1.2 mV | 1.6 mV | 1.3 uV | 1.2 mV |
 | Supply current on, out high / out low | 75.7 / 57.6 nA | 65.6 / 50.2 nA | 90.8 / 69.2 nA | 90.1 / 68.8 nA |
-| Supply current, en low | 14 pA | 1.9 pA | 350 pA | 330 pA |
+| Supply current, en low | 14 pA | 1.9 pA | 346 pA | 326 pA |
 | out with en low | 0.07 uV | 0.15 uV | 0.34 uV | 0.49 uV |
 
-The supply current includes the 20 nA drawn out of ibias. At 300 mV the input reaches within 25 mV of vdd at ss_cold without a false edge. Mismatch was not simulated. With the kit's mismatch parameter the input pair alone gives an offset of about 1.2 mV (one sigma), which moves both trip points together.
+The supply current includes the 20 nA drawn out of ibias. At 300 mV the input reaches within 25 mV of vdd at ss_cold without a false edge. In filter mode comp_en is low, and the power bench (tt) reads 0.01 nA in the comparator's devices on vdd. Mismatch was not simulated. With the kit's mismatch parameter the input pair alone gives an offset of about 1.2 mV (one sigma), which moves both trip points together.
 
 ## 4 DAC
 
 ### 4.1 Function
 
-Each output sinks Iset = Iu (64 + code), where Iu = iu/16 is 0.625 nA. The reference diode, the always-on base of 64 units and every bit are thick-oxide nfets of 4 um by 10 um per unit, and bit k is one device with 2^k fingers. Each bit is switched in its source by a thick-oxide nfet, and the diode and the bases carry always-on copies of those switches, so the switch drop cancels. The unit is thick-oxide because a thin-oxide nfet long enough to match leaks more than the unit current at ff_hot. The outputs sink from the iset pfet diodes of the DDTAs, 0.3 V to 0.45 V below vdd.
+Output b sinks Iset = Iu (64 + code) and output a sinks 4/3 of that, where Iu = iu/64 is 0.625 nA. The reference diode of 64 units, the always-on bases of 64 units and every bit are thick-oxide nfets 10 um long. On output b and in the diode each unit is 4 um wide, and every device of output a is 4/3 as wide as its twin on output b, so that DDTA A runs at 4/3 of the Iset of DDTA B. Bit k is one device with 2^k fingers. Each bit is switched in its source by a thick-oxide nfet, and the diode and the bases carry always-on copies of those switches, so the switch drop cancels. The unit is thick-oxide because a thin-oxide nfet long enough to match leaks more than the unit current at ff_hot. The outputs sink from the iset pfet diodes of the DDTAs, 0.25 V to 0.45 V below vdd.
 
 ### 4.2 Ports
 
@@ -140,34 +163,47 @@ The ports are listed below in order.
 | Port | Direction | Description |
 |---|---|---|
 | b0 to b5 | input | trim code, logic level, b5 is the MSB |
-| iu | input | 10 nA from the bias block |
+| iu | input | 40 nA from the bias block |
 | seta, setb | output | Iset sunk from DDTA A and DDTA B |
 | vdd, vss | supply | 0.65 V to 0.75 V, vdd gates the always-on switches |
 
 ### 4.3 Performance
 
-The figures below were measured with char/dac_tb.sp through char/run_block.sh, in the run folders build/char/dac_tb/tt, ss_cold, ff_hot and ff_hot_low. iu is a fixed 10 nA, the bits are driven by kit buffers, seta feeds a copy of the DDTA iset diode, and setb is held at vdd - 0.45 V. Currents are also given in units of Iu. The DNL of the MSB step is (I(32) - I(31)) / LSB - 1 with LSB = (I(63) - I(0)) / 63.
+The figures below were measured with char/dac_tb.sp through char/run_block.sh, in the run folders build/char/dac_tb/tt, ss_cold and ff_hot_low from `make blocks` and build/char/dac_tb/ff_hot from `char/run_block.sh dac_tb ff_hot`. iu is a fixed 40 nA, the bits are driven by kit buffers, seta feeds a copy of the DDTA iset diode (12 um by 16 um), and setb is held at vdd - 0.45 V. Currents are also given in units of Iu, against 4/3 (64 + code) on output a and 64 + code on output b. The DNL of the MSB step is (I(32) - I(31)) / LSB - 1 with LSB = (I(63) - I(0)) / 63.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
-| seta, code 0 | 39.99 nA (63.98) | 39.91 nA (63.85) | 40.40 nA (64.63) | 40.37 nA (64.59) |
-| seta, code 26 | 56.22 nA (89.95) | 56.11 nA (89.77) | 56.52 nA (90.43) | 56.48 nA (90.37) |
-| seta, code 63 | 79.32 nA (126.90) | 79.15 nA (126.65) | 79.46 nA (127.14) | 79.41 nA (127.05) |
-| setb, code 0 | 39.96 nA | 39.90 nA | 40.35 nA | 40.31 nA |
-| setb, code 26 | 56.19 nA | 56.10 nA | 56.46 nA | 56.41 nA |
-| setb, code 63 | 79.28 nA | 79.17 nA | 79.39 nA | 79.31 nA |
-| DNL of the MSB step, seta / setb | -6e-6 / 6e-7 LSB | 2e-7 / 2e-7 LSB | -1e-6 / 6e-6 LSB | -3e-7 / 6e-6 LSB |
-| vdd - seta, code 0 / code 63 | 0.365 / 0.401 V | 0.429 / 0.462 V | 0.287 / 0.325 V | 0.286 / 0.325 V |
+| seta, code 0 | 54.58 nA (87.33) | 54.61 nA (87.37) | 54.96 nA (87.93) | 54.92 nA (87.87) |
+| seta, code 26 | 76.75 nA (122.79) | 76.78 nA (122.85) | 76.90 nA (123.04) | 76.85 nA (122.96) |
+| seta, code 63 | 108.28 nA (173.25) | 108.33 nA (173.33) | 108.13 nA (173.00) | 108.05 nA (172.89) |
+| setb, code 0 | 39.96 nA (63.93) | 39.90 nA (63.83) | 40.35 nA (64.56) | 40.31 nA (64.50) |
+| setb, code 26 | 56.19 nA (89.90) | 56.10 nA (89.76) | 56.46 nA (90.34) | 56.41 nA (90.25) |
+| setb, code 63 | 79.28 nA (126.85) | 79.17 nA (126.67) | 79.39 nA (127.03) | 79.31 nA (126.90) |
+| seta / setb, code 26 | 1.366 | 1.369 | 1.362 | 1.362 |
+| DNL of the MSB step, seta / setb | 1.3e-4 / 6e-7 LSB | 1.3e-4 / 1e-7 LSB | 1.4e-4 / 6e-6 LSB | 1.4e-4 / 6e-6 LSB |
+| vdd - seta, code 0 / code 63 | 0.336 / 0.366 V | 0.401 / 0.428 V | 0.255 / 0.288 V | 0.255 / 0.288 V |
 
-Without mismatch the DNL is set by the switch drops and output conductance alone and is negligible. Under mismatch the unit sigma of 3.0% from the bit-3 record gives a DNL of about 0.24 LSB (one sigma) at the MSB step, where 63 units change sides.
+Output b follows its units within 0.9% at every corner, with setb at vdd - 0.45 V. Output a runs 2.1% to 2.7% above 4/3 of output b (section 6.2). Without mismatch the DNL is set by the switch drops and output conductance alone and is negligible. Under mismatch the unit sigma of 3.0% (DAC bit mismatch, section 3) gives a DNL of about 0.24 LSB (one sigma) at the MSB step of output b, where 63 units change sides.
 
 ## 5 Testbenches
 
-Each block deck includes corner.inc, which char/run_block.sh writes with the kit's corner libraries, vsupply, tcelsius and the temperature, and prints its figures on lines that begin with "result". A run goes to build/char/DECK/CORNER and takes about a second of CPU. The target below runs every deck at tt, ss_cold and ff_hot_low and fails if any run fails. The ff_hot columns above were run one at a time with char/run_block.sh, outside the target.
+Each block deck includes corner.inc, which char/run_block.sh writes with the kit's corner libraries, vsupply, tcelsius and the temperature, and prints its figures on lines that begin with "result". A run goes to build/char/DECK/CORNER and takes a few seconds of CPU. The target below runs every deck at tt, ss_cold and ff_hot_low and fails if any run fails. The ff_hot columns above were run one at a time with char/run_block.sh, outside the target.
 
 ```
 make blocks
 char/run_block.sh bias_tb ff_hot
 ```
 
-The operating points of the bias and comparator decks converge only with rshunt = 1e14 Ohm at ss_cold, where several nodes of a block that is off are held by femtoampere leakage alone. The shunt carries at most 7.5 fA.
+The comparator deck starts its transient from the operating point with en low, which converges at ss_cold only with rshunt = 1e14 Ohm, because several nodes of a block that is off are held by femtoampere leakage alone. The shunt carries at most 7.5 fA. The bias deck sets the same shunt and starts its transient from zero instead (section 6.1).
+
+## 6 Design failures
+
+### 6.1 Bias deck with every bias off
+
+With rst and vcmf added, the bias deck's transient, which started from the operating point with en low and rst high, fell back to a transient operating point at ss_cold, and at ff_hot it stopped with "timestep too small" at node iref on the en edge. Several nodes of the block are held by femtoampere leakage alone in that state, and the shunt no longer made it converge. The transient now starts from zero under a 20 us supply ramp with a reference sink that loses its current below about 50 mV, as the core benches do, and runs at all four corners. The en-low currents it reads are bounds rather than settled leakage.
+
+A second AC run with the probe moved from vcm to vcmf also fell back to a transient operating point at ss_cold. That run was dropped, because at 2 kHz vcmf is its own capacitance (9.7 pF and the plates).
+
+### 6.2 DAC ratio of output a
+
+Output a sinks 1.366 times output b at tt (dac_tb), where 4/3 was intended. Its fingers are 5.33 um wide against 4 um on output b and in the reference diode, and the thick-oxide nfet does not scale exactly with finger width. A check of single devices at the diode's gate voltage, outside the testbench, gave a ratio of 1.365 for one 5.33 um finger against one 4 um finger at tt, and 1.024 for 16 um of width in three fingers against four. The error is 2.1% to 2.7% over the corners, and it raises the transconductance of DDTA A against DDTA B by the same amount. The fix is open. Each unit of the diode and output b can be drawn as three equal fingers and each unit of output a as four of the same finger, or the finger width of output a can be reduced until the ratio is restored. The cell is unchanged.
