@@ -94,11 +94,10 @@ set num_threads = 1
 * ngspice gives no current at a subcircuit pin, so the current of each block
 * is summed from its devices with the source on vdd. The DAC has none. Its
 * outputs are drawn through the DDTA Iset diodes and its reference through
-* the bias block's iu.
-set ddta = ( xmiset.nsg13_lv_pmos xmibias.nsg13_lv_pmos xdtail.nsg13_lv_pmos xdpm.nsg13_lv_pmos )
-set ddta = ( $ddta xdop.nsg13_lv_pmos xttl1.nsg13_lv_pmos xttl2.nsg13_lv_pmos xtpma.nsg13_lv_pmos )
-set ddta = ( $ddta xtopa.nsg13_lv_pmos xlinvp.nsg13_lv_pmos xlcopy.nsg13_lv_pmos xlsw.nsg13_hv_pmos )
-set ddta = ( $ddta xlaoff.nsg13_lv_pmos xlboff.nsg13_lv_pmos )
+* the bias block's iu. The DDTAs are simulated extracted, and extraction
+* numbers their devices afresh, so the two DDTAs are printed together as the
+* core current less the other blocks; that includes any leakage of the
+* capacitors and the DAC switches, which have no device on vdd.
 set bias = ( xenp.nsg13_hv_pmos xref.nsg13_lv_pmos xpgoff.nsg13_lv_pmos xiu.nsg13_lv_pmos )
 set bias = ( $bias xnfeed.nsg13_lv_pmos xrefsw.nsg13_lv_pmos xbfld.nsg13_lv_pmos xbfmr.nsg13_lv_pmos )
 set comparator = ( xenp.nsg13_hv_pmos xswd.nsg13_hv_pmos xswf.nsg13_hv_pmos xld1.nsg13_lv_pmos )
@@ -107,9 +106,6 @@ set comparator = ( $comparator xx2off.nsg13_lv_pmos xm3.nsg13_lv_pmos xm4.nsg13_
 set comparator = ( $comparator xoutp.nsg13_hv_pmos )
 set mode = ( xoscp.nsg13_lv_pmos xkickp.nsg13_lv_pmos )
 
-foreach device $ddta
-  save @n.xcore.xddtaa.{$device}[ids] @n.xcore.xddtab.{$device}[ids]
-end
 foreach device $bias
   save @n.xcore.xbias.{$device}[ids]
 end
@@ -136,12 +132,6 @@ let supply_uw = core_uw + logic_uw
 * ----------------------------------------------------------------------------
 * Current of each block
 * ----------------------------------------------------------------------------
-let ddta_a_i = 0 * time
-let ddta_b_i = 0 * time
-foreach device $ddta
-  let ddta_a_i = ddta_a_i + abs(@n.xcore.xddtaa.{$device}[ids])
-  let ddta_b_i = ddta_b_i + abs(@n.xcore.xddtab.{$device}[ids])
-end
 let bias_i = 0 * time
 foreach device $bias
   let bias_i = bias_i + abs(@n.xcore.xbias.{$device}[ids])
@@ -154,17 +144,13 @@ let mode_i = 0 * time
 foreach device $mode
   let mode_i = mode_i + abs(@n.xcore.xmode.{$device}[ids])
 end
-meas tran ddta_a_a     avg ddta_a_i     from = $&t_start to = $&t_stop
-meas tran ddta_b_a     avg ddta_b_i     from = $&t_start to = $&t_stop
 meas tran bias_a       avg bias_i       from = $&t_start to = $&t_stop
 meas tran comparator_a avg comparator_i from = $&t_start to = $&t_stop
 meas tran mode_a       avg mode_i       from = $&t_start to = $&t_stop
-let ddta_a_na     = ddta_a_a * 1e9
-let ddta_b_na     = ddta_b_a * 1e9
 let bias_na       = bias_a * 1e9
 let comparator_na = comparator_a * 1e9
 let mode_na       = mode_a * 1e9
-let rest_na       = core_a * 1e9 - ddta_a_na - ddta_b_na - bias_na - comparator_na - mode_na
+let ddta_na       = core_a * 1e9 - bias_na - comparator_na - mode_na
 
 * ----------------------------------------------------------------------------
 * Logic state
@@ -199,12 +185,10 @@ end
 echo "supply_uw = $&supply_uw"
 echo "core_uw = $&core_uw"
 echo "logic_uw = $&logic_uw"
-echo "ddta_a_na = $&ddta_a_na"
-echo "ddta_b_na = $&ddta_b_na"
+echo "ddta_na = $&ddta_na"
 echo "bias_na = $&bias_na"
 echo "comparator_na = $&comparator_na"
 echo "mode_na = $&mode_na"
-echo "rest_na = $&rest_na"
 echo "ready_v = $&ready_v"
 echo "clock_edges_inside = $&clock_edges_inside"
 echo "clock_edges_outside = $&clock_edges_outside"

@@ -133,24 +133,4 @@ xlaoff   la    lim   vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u      ; loads held hig
 xlboff   lb    lim   vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u
 xlsoff   lsrc  lim   vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u      ; pair sources held high, VDS 0 and VGS below 0
 
-* ----------------------------------------------------------------------------
-* Estimated parasitics, dropped once drawn
-* ----------------------------------------------------------------------------
-* n-well of each input pair's well to substrate, about 0.1 fF/um2 with its
-* edge. A capacitor stands in for the kit's ddnwpsub diode, whose series
-* resistance stalled the transient at a forward swing; its leakage is left
-* out.
-cwdbp    dbp   vss   45f
-cwdbn    dbn   vss   45f
-cwtbp    tbp   vss   80f
-cwtbn    tbn   vss   80f
-* Bottom plates to substrate at 2% of each plate, and the output wire
-cpy1     y1    vss   31f
-cpw      w     vss   80f
-cpvp     vp    vss   48f
-cpvq     vq    vss   48f
-cpvn1    vn1   vss   48f
-cpvn2    vn2   vss   96f
-cwo      o     vss   15f
-
 .ends ddta

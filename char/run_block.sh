@@ -9,8 +9,11 @@ set -euo pipefail
 #   char/run_block.sh DECK CORNER [mismatch]
 #   DECK     bias_tb, comparator_tb, dac_tb, mode_tb, dac_bit_mismatch or
 #            bulk_device, the deck char/DECK.sp
-#   CORNER   tt, ss_cold, ff_hot or ff_hot_low
+#   CORNER   tt, ss_cold, ff_hot or ff_hot_low, or signoff
 # The run goes to build/char/DECK/CORNER, or under $CHAR_RUNS when it is set.
+# As a signoff command bench, with CORNER signoff, the run goes to
+# $SIGNOFF_DIR and takes its corner from $SIGNOFF_HEADER and the cell DECK
+# less its _tb from $SIGNOFF_NETLIST.
 usage="usage: char/run_block.sh DECK CORNER [mismatch]"
 deck=${1:?$usage}
 corner=${2:?$usage}
@@ -28,6 +31,7 @@ case $corner in
     ss_cold)    mos=mos_ss; cap=cap_bcs; res=res_wcs; vsupply=0.65; temp=0  ;;
     ff_hot)     mos=mos_ff; cap=cap_wcs; res=res_bcs; vsupply=0.75; temp=70 ;;
     ff_hot_low) mos=mos_ff; cap=cap_bcs; res=res_bcs; vsupply=0.65; temp=70 ;;
+    signoff)    vsupply=${SIGNOFF_VDD:?}; temp=${SIGNOFF_TEMP:?} ;;
     *) echo "run_block.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 
@@ -43,17 +47,42 @@ run=$runs/$deck/$corner
 # which set the mismatch parameters and load the agauss model wrappers.
 case $variant in
     "")       ;;
-    mismatch) mos=${mos}_mismatch; run=$run-mismatch ;;
+    mismatch)
+        [ "$corner" != signoff ] || { echo "run_block.sh: no mismatch under signoff" >&2; exit 2; }
+        mos=${mos}_mismatch; run=$run-mismatch ;;
     *) echo "run_block.sh: unknown variant $variant" >&2; exit 2 ;;
 esac
 
-# Run folder, with a link to the cells that the decks include
-rm -rf "$run"
-mkdir -p "$run"
+# Run folder, with a link to the cells that the decks include. Under signoff
+# the folder holds the header and netlist already and is kept, and the cell
+# under test is linked to signoff's netlist in place of the checkout's.
+if [ "$corner" = signoff ]; then
+    run=${SIGNOFF_DIR:?}
+    cell=${deck%_tb}
+    [ -f "$root/cells/$cell.spice" ] || { echo "run_block.sh: no cell $cell for $deck" >&2; exit 2; }
+    mkdir -p "$run/cells"
+    for file in "$root"/cells/*.spice; do
+        ln -sfn "$file" "$run/cells/$(basename "$file")"
+    done
+    ln -sfn "${SIGNOFF_NETLIST:?}" "$run/cells/$cell.spice"
+else
+    rm -rf "$run"
+    mkdir -p "$run"
+    ln -s "$root/cells" "$run/cells"
+fi
 cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run/"
 cp "$root/char/$deck.sp" "$run/"
-ln -s "$root/cells" "$run/cells"
-cat > "$run/corner.inc" <<INC
+
+# Corner header
+if [ "$corner" = signoff ]; then
+    {
+        echo "* corner $SIGNOFF_CORNER from signoff"
+        cat "${SIGNOFF_HEADER:?}"
+        echo ".param vsupply = $vsupply"
+        echo ".param tcelsius = $temp"
+    } > "$run/corner.inc"
+else
+    cat > "$run/corner.inc" <<INC
 * corner $corner $variant
 .lib $models/cornerMOSlv.lib $mos
 .lib $models/cornerMOShv.lib $mos
@@ -63,6 +92,7 @@ cat > "$run/corner.inc" <<INC
 .param tcelsius = $temp
 .temp $temp
 INC
+fi
 
 # Simulation
 cd "$run"
@@ -76,7 +106,12 @@ if grep -vE "^(check|result)" ngspice.log | grep -qiE "$failures"; then
     grep -vE "^(check|result)" ngspice.log | grep -iE "$failures" | head -5 >&2
     status=1
 fi
-grep -E "^(check|result)" ngspice.log || true
+# signoff reads figures as bare "name = number" lines
+if [ "$corner" = signoff ]; then
+    grep -E "^(check|result)" ngspice.log | sed -E "s/^(check|result) +//" || true
+else
+    grep -E "^(check|result)" ngspice.log || true
+fi
 if [ "$status" -ne 0 ]; then
     echo "run_block.sh: $deck $corner failed, see $run/ngspice.log" >&2
 fi

@@ -2,14 +2,14 @@
 # logic.mk   Calibration logic: simulation, synthesis and tests
 # ----------------------------------------------------------------------------
 
-# Oscillator-to-filter frequency offset at tt, in percent, set from the
-# measured oscillator. The targets centre the residual DAC step (about 1/90
+# Oscillator-to-filter frequency offset in percent, the middle of the osc
+# bench's spread on the extracted DDTA. The targets centre the residual DAC step (about 1/90
 # at the typical code) on the filter, so the counts are taken at
 # f_t = 2000 Hz * (1 + offset) * (1 + 1/180). A count of N periods reads the
 # whole or the next whole number of clk cycles with equal chance, so a bit
 # flips where the exact count is TARGET + 1/2, and the target is rounded
 # from N * 32768 / f_t - 1/2.
-OSC_OFFSET_PCT ?= -1.23
+OSC_OFFSET_PCT ?= -1.98
 
 cal_count = $(shell awk -v offset='$(OSC_OFFSET_PCT)' -v periods=$(1) 'BEGIN { \
     if (offset !~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)$$/) exit 1; \

@@ -1,8 +1,8 @@
 # Design failures
 
-## 1 Notes
+## 1 First cut
 
-Each failure met while building the first cut is kept below with its cause and fix. Runs are named by deck and corner.
+Each failure met while building the first cut is kept below with its cause and fix. Runs are named by deck and corner. Where the second cut replaced the fix, the note of section 2 that does so is named at the end.
 
 Every figure in these notes was simulated on the schematic, by the bench and corner named beside it.
 
@@ -10,7 +10,7 @@ Every figure in these notes was simulated on the schematic, by the bench and cor
 
 With rst low, ngspice's DC solution of the core lands with X1 near 0.13 V and a TA bulk 110 mV away from the node its pseudo-resistor returns to (ac bench, tt). The pseudo-resistors carry picoamperes at the operating point, below the current tolerance at which ngspice declares convergence, so Kirchhoff's law at the bulk nodes is not met at that point (1.6 pA missing at TA A's plus bulk). Nodesets at the true values, a DC sweep of the reset gate, a longer transient operating point and tighter tolerances all land in the same false state. Linear resistors of 1e11 Ohm converge, and so does the same core with the reset asserted.
 
-A transient started in reset and released stays at the true point: X1 moved by 0.6 mV over 300 ms after release at tt. Transient benches therefore start from the operating point in reset, as the logic does. Small-signal benches hold the reset gate at a weak level (0.30 V at tt, 0.38 V at ss_cold, 0 V at the hot corners), where the switch is about 10 GOhm. At 0.34 V the ss_cold point still failed at some trim codes. The switch lies beside each pseudo-resistor, so it adds a current in quadrature to that of the smallest input plates. At 10 GOhm against a 0.6 pF plate that is about 1.3% at 2 kHz, and it moved the trimmed centre by 1.7% between 0.38 V and 0.40 V at ss_cold (ac bench). The small-signal centre frequencies carry an error of this order, the transient benches (osc, channel) do not. The level is read from the temperature in a behavioural source, see benches/weak_reset.inc.
+A transient started in reset and released stays at the true point: X1 moved by 0.6 mV over 300 ms after release at tt. Transient benches therefore start from the operating point in reset, as the logic does. Small-signal benches hold the reset gate at a weak level (0.30 V at tt, 0.38 V at ss_cold, 0 V at the hot corners), where the switch is about 10 GOhm. At 0.34 V the ss_cold point still failed at some trim codes. The switch lies beside each pseudo-resistor, so it adds a current in quadrature to that of the smallest input plates. At 10 GOhm against a 0.6 pF plate that is about 1.3% at 2 kHz, and it moved the trimmed centre by 1.7% between 0.38 V and 0.40 V at ss_cold (ac bench). The small-signal centre frequencies carry an error of this order, the transient benches (osc, channel) do not. The level was read from the temperature in a behavioural source. The second cut holds the bulks with inductors instead (section 2.1).
 
 ### 1.2 Transient stops at the comparator trip
 
@@ -30,7 +30,7 @@ The channel bench took about 85 s for each 4 ms of transient at reltol 1e-4, whi
 
 ### 1.6 Oscillator bench stops at ss_cold
 
-At ss_cold the osc bench stops with "timestep too small" 21 us after enable, while vcm is still within 20 mV of ground and the input wells in reset sit near it, forward-biased against their sources (osc, ss_cold). A slower enable edge, a buffered reset and a larger iteration limit each moved or kept the stop. The channel bench, whose logic drives the same sequence through kit cells, runs through at ss_cold, and so does the startup bench. The osc rows stay open at ss_cold.
+At ss_cold the osc bench stops with "timestep too small" 21 us after enable, while vcm is still within 20 mV of ground and the input wells in reset sit near it, forward-biased against their sources (osc, ss_cold). A slower enable edge, a buffered reset and a larger iteration limit each moved or kept the stop. The channel bench, whose logic drives the same sequence through kit cells, runs through at ss_cold, and so does the startup bench. The osc rows stayed open at ss_cold. Section 2.5 gives the cause and the fix.
 
 ### 1.7 Weak reset against the released state
 
@@ -46,8 +46,68 @@ The channel run printed "time reversal" errors from the Icarus shim at each outp
 
 ### 1.10 Search ends at code 0 at the hot corners
 
-At ff_hot and ff_hot_low the oscillator runs 16% and 11% above the filter centre, against 23% below it at tt. One count target then drives the search to code 0, and the centre lands at 1272 Hz and 1741 Hz (channel bench). The oscillation grows to the TA output compliance (0.48 Vpp on bp at tt), so its frequency depends on how each corner clips. The amplitude must be set below the compliance before the offset can hold, which is the open part of the fix for the oscillator amplitude.
+At ff_hot and ff_hot_low the oscillator runs 16% and 11% above the filter centre, against 23% below it at tt. One count target then drives the search to code 0, and the centre lands at 1272 Hz and 1741 Hz (channel bench). The oscillation grows to the TA output compliance (0.48 Vpp on bp at tt), so its frequency depends on how each corner clips. The amplitude must be set below the compliance before the offset can hold. Section 2.2 gives the second cut's fix.
 
 ### 1.11 Co-simulation path lowercased
 
 In a clone under a folder with capital letters the co-simulation smoke deck found no logic ("Unable to open input file"), because ngspice lowercases the d_cosim model line and with it the path to the compiled logic. make writes the model line with a link in a lowercase folder of /tmp, keyed by the checkout's path, and the deck passed in the next clone.
+
+## 2 Second cut
+
+Each failure met while building the second cut is kept below with its cause and fix. Every figure is from the schematic, by the bench and corner named beside it. The oscillator figures are offsets against the AC centre at the same code.
+
+### 2.1 Operating point of the released bulks
+
+The weak reset read the centre 2% high (section 1.7). With rst low and no weak reset, the operating point still failed (ac bench, tt, code 21: gmin and source stepping failed). A larger gmin, an absolute tolerance of 1e-16 and nodesets did not help. Each floating node (the eight bulks and vcmf) now gets a 1 TH inductor to the node its reset ties it to, in benches/bulk_hold.inc. At DC it holds the bulk where the open reset leaves it, and from 200 Hz up its admittance is below 1 fS. The released bench reads the centre from a transient released from reset with three tones, and the two agree within 0.06% at the four corners. Transient benches start from zero with `uic`, so the inductors carry no current there.
+
+### 2.2 Oscillator frequency following its amplitude
+
+With every damping term on X1 and a plain gate-driven pair as the negative conductance, the oscillator started at 2002 Hz and settled at 1901 Hz as the amplitude grew to 90 mV (osc, tt, code 26, filter at 1999.7 Hz). The shift grows with the amplitude, because the TAs compress and the loop sees less transconductance. A pair sized to stop at about 40 mV needs a small-signal gain of only 1.1 times the loss, which varies with the corner: the oscillator died at ff_hot and ff_hot_low. The pair now drives diode loads with cross-coupled copies at 0.7 of their size, which give 3.3 times the small-signal gain for the same saturated current. The amplitude is 16 mV to 27 mV, set by the saturated current over the TA's transconductance, and the offset is -1.26% at tt and -1.27% to -1.86% at the other corners.
+
+### 2.3 Phase of the negative conductance
+
+With 4 um by 8 um loads the negative conductance lagged by a few degrees at 2 kHz, and its reactive part moved the oscillator 0.3% down at tt and 0.5% at the hot corners (osc). Loads of 1 um by 2 um put their poles near 1 MHz. An ideal tanh conductance in its place gave -0.93% at tt, so the loads now cost about 0.2%.
+
+### 2.4 Oscillator dead after a pair-size slip
+
+Twice a size change reached only one device of the matched pair (the nfet inputs xlin and xlref, and the cross-coupled loads xlxa and xlxb). The mismatch in the pair's offset or in its positive feedback stopped the oscillation at every corner (osc). Sizes are now set by instance name with a script that checks every name is found once, and the mismatch samples of the osc bench cover the pair.
+
+### 2.5 Oscillator bench stopping after enable at ss_cold
+
+The first cut stopped with "timestep too small" at node iref 21 us after enable at ss_cold. At that moment the nfet gate line reached the vcm buffer's threshold and the buffer turned on, while vcm was still at 18 mV and TA A's wells, reset to nodes near vcm, sat 0.265 V below their sources (a forward bias beyond the 0.25 V of the headroom rules). The bench's ideal reference sink held 100 nA into iref through that step (the first cut's osc deck rerun with iref, vcm and the well voltages saved). With the second cut's cells and the same ideal sink, the bench started from its operating point ran through at ss_cold but stopped in the same way at the ff corners when started from zero. Two changes remove the cause. The benches now draw iref through a sink that loses its current below about 50 mV, as a transistor sink does, and ramp the supply up in 20 us before enable, so that the run starts where a powered-down chip has it. In the core, the DAC gate line now charges from a 40 nA reference into a 64-unit diode (section 2.6). The osc bench runs at the four corners and under mismatch.
+
+### 2.6 Calibration lost at ss_cold by a late Iset
+
+With the first cut's 10 nA DAC reference, the DAC gate line (about 24 pF of thick-oxide gate) took 0.8 ms to charge at ss_cold. Iset arrived just before the bulk release, vcm was still 70 mV low, and TA B's bulks were released at 0.25 V. In oscillator mode X1 then sat 72 mV below vcm and the loop never oscillated (osc, ss_cold). The DAC reference is now 40 nA into a 64-unit diode with the same unit current, and Iset arrives 0.3 ms after enable at ss_cold.
+
+### 2.7 Bulk drift with high pseudo-resistance
+
+Pseudo-resistors of 1 um by 1 um (10 times the first cut's resistance) lowered their noise but held each TA bulk up to 23 mV from its node at tt (25 fA times 0.9 TOhm, ac bench with bulk_hold at tt), settling over seconds, and the filter centre moved 0.7% over 40 ms after release at ff_hot_low (released, with tones read in 5 ms windows). The TA pseudo-resistors went back to 4 um by 0.5 um, whose leakage times resistance stays within 2.5 mV, and the total noise rose by only 1 uV at ff_hot_low (noise).
+
+### 2.8 Oscillator offset spread from the pseudo-resistors' lead
+
+At the hot corners the pseudo-resistors (1.3 GOhm against 4 pF of bulk) give the TA a phase lead of about 1 degree at 2 kHz, while at tt and ss_cold the mirrors' lag dominates (TA characterisation at 2 kHz: lag 1.39 degrees at tt, 0.10 degrees at ff_hot_low). The filter's peak moves with the loop's excess phase and the oscillator does not, so the offset spread 1.0% over the corners (osc). The TA plates are now twice the size the weights need (7.6 pF on each bulk), which halves the lead, and the spread is 0.6% (osc, four corners).
+
+### 2.9 Operating point failing under mismatch
+
+Under mismatch the operating point failed at some trim codes (ac, thd and osc, tt samples 1, 2 and 5). A run without the negative-conductance devices converged, and the node that failed was the source of its nfet pair. With the tail off and the loads pulled to vdd, that node is held only by femtoamperes. A pfet now holds it at vdd when lim is low, where both pair devices have VDS of zero and a negative VGS. Every sample then converged without any shunt conductance.
+
+### 2.10 Tails below 4 UT at ss_cold
+
+With 200 mVpp in, the DDA B tail kept only 78 mV and the TA tails 87 mV at the peak of the swing at ss_cold, against 94 mV for 4 UT (thd, ss_cold). The TA input and degeneration devices went from W/L 16 to 32 and the DDA inputs from 12 to 24, which lowered their sources by about 27 mV. The least tail headroom is now 3 mV above 4 UT (thd, ss_cold).
+
+### 2.11 TA output conductance
+
+With four-to-one self-cascodes the TA's output conductance was 50 nS at tt, 15% of the X1 loss, and Q fell to 1.63 (ac, tt). The nfet self-cascode top devices now have 12 times the W/L of the bottom ones, and the output conductance is 19 nS at tt.
+
+### 2.12 Noise budget
+
+The plan's means (TA B at a weight of 0.60, 1.5 times the current, larger mirrors, filtered vcm) gave 148 uV at tt and 153 uV at ff_hot_low (noise, code 26), against a design target of 120 uV. TA A alone gave 86 uV against its budget of 60 uV, and its six mirror devices each contribute 2qI. TA B's weight went to 0.90 by taking its third plus plate from bp too (port vq), with C2 at 1.13 times C1 so that X2 still swings as far as X1. TA A runs at 4/3 of TA B's Iset (DAC output a), and the DDA B bias doubled. The noise is 104 uV to 135 uV over the corners (noise) at 1.89 uW (power, tt), so the 120 uV and 1.7 uW design targets are not both met. The limits of 150 uV and 2 uW are met.
+
+### 2.13 DAC output a ratio
+
+Output a's units first had fingers 4/3 as wide as output b's. The narrow-width effect made seta 1.366 times setb at code 26 instead of 1.333 (dac_tb, four corners). Every unit now has fingers of 1.4 um, four on output a and three on output b and the diode.
+
+### 2.14 Channel run time
+
+The channel bench took 16 min 22 s of CPU for 48 ms at tt with the clock from a pulse source (channel, tt, while other runs shared the cores). Each corner of the pulse is a breakpoint that cuts the step, so the run took about 50 steps a clock period. The clock now comes from a sine through the kit buffer, as from a crystal oscillator, and the deck uses trapezoidal steps. The same run took 6 min 36 s and gave the same code and ready time.
