@@ -30,7 +30,7 @@ bseta    iseta  vss    i = {10n / 16 * (64 + code) * 4 / 3} * (temper + 273.15) 
 +        * (1 - exp(-v(iseta) / 50m))
 bbiasa   ibiasa vss    i = 30n * (temper + 273.15) / 300.15
 +        * (1 - exp(-v(ibiasa) / 50m))
-xdtaa    ya1 ya2 ya3 wa cma vss oa cma oa iseta ibiasa vss rst vss cma vdd vss ddta
+xdtaa    ya1 ya2 ya3 wa cma vss oa cma oa iseta ibiasa vss rst vss rst cma vdd vss ddta
 cwa      wa     vss    10f                          ; wire load of wa, as in the core
 xc1a     oa     vss    cap_cmim w=76.6u l=76.6u     ; C1, as in the core
 xc1b     oa     vss    cap_cmim w=76.6u l=76.6u
@@ -54,7 +54,7 @@ bsetb    isetb  vss    i = {10n / 16 * (64 + code)} * (temper + 273.15) / 300.15
 +        * (1 - exp(-v(isetb) / 50m))
 bbiasb   ibiasb vss    i = 60n * (temper + 273.15) / 300.15
 +        * (1 - exp(-v(ibiasb) / 50m))
-xdtab    yb1 yb2 yb3 bp bp bp cmb cmb ob isetb ibiasb vss rst vss cmb vdd vss ddta
+xdtab    yb1 yb2 yb3 bp bp bp cmb cmb ob isetb ibiasb vss rst vss rst cmb vdd vss ddta
 cbp      bp     vss    1p                           ; bp load
 cwbp     bp     vss    20f                          ; wire load of bp, as in the core
 xc2a     ob     vss    cap_cmim w=74.6u l=74.6u     ; C2, as in the core
@@ -81,6 +81,8 @@ lholdb1  xdtab.dbp  yb1  1e12
 lholdb2  xdtab.dbn  bp   1e12
 lholdb3  xdtab.tbp  bp   1e12
 lholdb4  xdtab.tbn  ob   1e12
+lholda5  xdtaa.lr   cma  1e12
+lholdb5  xdtab.lr   cmb  1e12
 
 .control
 set num_threads = 1

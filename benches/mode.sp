@@ -18,68 +18,54 @@ vtest            tp             mid            dc 0
 * Every probed port is raised by vtest while the others sit at vdd/2, so each
 * probe carries only the gates from its port to the vcm side.
 rfilter_osc      filter_osc     0              10k
-rfilter_clamp    filter_clamp   0              10k
 rfilter_kick     filter_kick    0              10k
 vfilter_vin      tp             filter_vin     0
-vfilter_x1       tp             filter_x1      0
-vfilter_x2       tp             filter_x2      0
-xmode_filter filter_osc filter_clamp filter_kick filter_vin mid mid
-+ filter_x1 filter_x2 vdd 0 mode
+xmode_filter filter_osc filter_kick filter_vin mid mid mid vdd 0 mode
+
+* yin and vin move together, so only the open yin-vcm gate carries current.
+rfyin_osc        fyin_osc       0              10k
+rfyin_kick       fyin_kick      0              10k
+vfyin_yin        tp             fyin_yin       0
+xmode_fyin fyin_osc fyin_kick tp fyin_yin mid mid vdd 0 mode
 
 * ----------------------------------------------------------------------------
 * Oscillator mode
 * ----------------------------------------------------------------------------
 * vin follows yin so that the open input gate carries nothing.
 rosc_osc         osc_osc        vdd            10k
-rosc_clamp       osc_clamp      0              10k
 rosc_kick        osc_kick       0              10k
 vosc_yin         tp             osc_yin        0
-vosc_x1          tp             osc_x1         0
-vosc_x2          tp             osc_x2         0
-xmode_osc osc_osc osc_clamp osc_kick tp osc_yin mid
-+ osc_x1 osc_x2 vdd 0 mode
+xmode_osc osc_osc osc_kick tp osc_yin mid mid vdd 0 mode
+
+* vin alone moves, so only the open vin-yin gate carries current.
+rovin_osc        ovin_osc       vdd            10k
+rovin_kick       ovin_kick      0              10k
+vovin_vin        tp             ovin_vin       0
+xmode_ovin ovin_osc ovin_kick ovin_vin mid mid mid vdd 0 mode
 
 * ----------------------------------------------------------------------------
-* Clamps asserted
+* Leakage at the input swing
 * ----------------------------------------------------------------------------
-rclamped_osc     clamped_osc    0              10k
-rclamped_clamp   clamped_clamp  vdd            10k
-rclamped_kick    clamped_kick   0              10k
-vclamped_x1      tp             clamped_x1     0
-vclamped_x2      tp             clamped_x2     0
-xmode_clamped clamped_osc clamped_clamp clamped_kick mid mid mid
-+ clamped_x1 clamped_x2 vdd 0 mode
-
-* ----------------------------------------------------------------------------
-* Oscillator swing
-* ----------------------------------------------------------------------------
-* x1 and x2 are held 0.25 V below and then above vcm. Below vcm the sources of
-* the open switches move to the integrator side.
+* vin is held 0.25 V below and then above vcm in oscillator mode. Below vcm
+* the sources of the open nfets move to the input side.
 rswing_osc       swing_osc      vdd            10k
-rswing_clamp     swing_clamp    0              10k
 rswing_kick      swing_kick     0              10k
 vswing           swing          mid            dc 0
-vswing_x1        swing          swing_x1       0
-vswing_x2        swing          swing_x2       0
-xmode_swing swing_osc swing_clamp swing_kick mid mid mid
-+ swing_x1 swing_x2 vdd 0 mode
+vswing_vin       swing          swing_vin      0
+xmode_swing swing_osc swing_kick swing_vin mid mid mid vdd 0 mode
 
 * ----------------------------------------------------------------------------
 * Oscillator entry
 * ----------------------------------------------------------------------------
-* The clamp is released at 2 us and the kick rises at 10 us, as the logic runs
-* them. Integrator and plate capacitances are kit MIM, so the step follows the
-* capacitor corner as it will in the core.
-ventry_clamp     entry_clamp_drive 0  pwl(0 {vdd} 2u {vdd} 2.1u 0)
+* The kick rises at 10 us. The integrator capacitance is kit MIM, so the
+* step follows the capacitor corner as it will in the core.
 ventry_kick      entry_kick_drive  0  pwl(0 0 10u 0 10.1u {vdd})
 rentry_osc       entry_osc      vdd               10k
-rentry_clamp     entry_clamp    entry_clamp_drive 10k
 rentry_kick      entry_kick     entry_kick_drive  10k
 rentry_vin       entry_vin      mid               1meg
-xentry_c1        entry_x1       0              cap_cmim w=216u l=216u
 xentry_c2        entry_x2       0              cap_cmim w=224u l=224u
-xmode_entry entry_osc entry_clamp entry_kick entry_vin entry_yin mid
-+ entry_x1 entry_x2 vdd 0 mode
+rentry_x2        entry_x2       mid            1e12
+xmode_entry entry_osc entry_kick entry_vin entry_yin mid entry_x2 vdd 0 mode
 
 .control
 set num_threads=1
@@ -87,43 +73,39 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Port resistances, 10 mV each way
 * ----------------------------------------------------------------------------
+* An off gate's current step can be as small as the solver's round-off (a
+* few 1e-16 A at the cold corners), so steps are floored at 1 fA and an
+* off-resistance of 2e13 Ohm reads as that bound.
 dc vtest -10m 10m 20m
 let ron_vin_yin    = 20m/(i(vfilter_vin)[1] - i(vfilter_vin)[0])
 let ron_yin_vcm    = 20m/(i(vosc_yin)[1]    - i(vosc_yin)[0])
-let ron_x1_vcm     = 20m/(i(vclamped_x1)[1] - i(vclamped_x1)[0])
-let ron_x2_vcm     = 20m/(i(vclamped_x2)[1] - i(vclamped_x2)[0])
-let roff_x1_filter = 20m/(i(vfilter_x1)[1]  - i(vfilter_x1)[0])
-let roff_x2_filter = 20m/(i(vfilter_x2)[1]  - i(vfilter_x2)[0])
-let roff_x1_osc    = 20m/(i(vosc_x1)[1]     - i(vosc_x1)[0])
+let step_yin_vcm   = abs(i(vfyin_yin)[1] - i(vfyin_yin)[0])
+let step_vin_yin   = abs(i(vovin_vin)[1] - i(vovin_vin)[0])
+let step_yin_vcm   = step_yin_vcm + (1f - step_yin_vcm) * (step_yin_vcm lt 1f)
+let step_vin_yin   = step_vin_yin + (1f - step_vin_yin) * (step_vin_yin lt 1f)
+let roff_yin_vcm   = 20m/step_yin_vcm
+let roff_vin_yin   = 20m/step_vin_yin
 set ron_vin_yin    = $&ron_vin_yin
 set ron_yin_vcm    = $&ron_yin_vcm
-set ron_x1_vcm     = $&ron_x1_vcm
-set ron_x2_vcm     = $&ron_x2_vcm
-set roff_x1_filter = $&roff_x1_filter
-set roff_x2_filter = $&roff_x2_filter
-set roff_x1_osc    = $&roff_x1_osc
+set roff_yin_vcm   = $&roff_yin_vcm
+set roff_vin_yin   = $&roff_vin_yin
 
 * ----------------------------------------------------------------------------
-* Leakage at the oscillator swing
+* Leakage at the input swing
 * ----------------------------------------------------------------------------
 dc vswing -0.25 0.25 0.5
-let roff_x1_trough = -0.25/i(vswing_x1)[0]
-let roff_x2_trough = -0.25/i(vswing_x2)[0]
-let roff_x1_peak   =  0.25/i(vswing_x1)[1]
-let roff_x2_peak   =  0.25/i(vswing_x2)[1]
-set roff_x1_trough = $&roff_x1_trough
-set roff_x2_trough = $&roff_x2_trough
-set roff_x1_peak   = $&roff_x1_peak
-set roff_x2_peak   = $&roff_x2_peak
+let roff_vin_trough = -0.25/i(vswing_vin)[0]
+let roff_vin_peak   =  0.25/i(vswing_vin)[1]
+set roff_vin_trough = $&roff_vin_trough
+set roff_vin_peak   = $&roff_vin_peak
 
 * ----------------------------------------------------------------------------
-* Clamp release and kick step
+* Kick step
 * ----------------------------------------------------------------------------
-* Samples at 1.5 us, 9.5 us and 19.5 us on the 20 ns grid. Plain vectors are
-* used because every measure result would be printed as one more figure.
+* Samples at 9.5 us and 19.5 us on the 20 ns grid. Plain vectors are used
+* because every measure result would be printed as one more figure.
 tran 20n 20u
 linearize v(entry_x2)
-let clamp_step = (v(entry_x2)[475] - v(entry_x2)[75])*1000
 let kick_step  = abs(v(entry_x2)[975] - v(entry_x2)[475])*1000
 
 * ----------------------------------------------------------------------------
@@ -131,19 +113,13 @@ let kick_step  = abs(v(entry_x2)[975] - v(entry_x2)[475])*1000
 * ----------------------------------------------------------------------------
 echo "result on  vin-yin gate               $ron_vin_yin ohm"
 echo "result on  yin-vcm gate               $ron_yin_vcm ohm"
-echo "result on  x1 clamp                   $ron_x1_vcm ohm"
-echo "result on  x2 clamp                   $ron_x2_vcm ohm"
-echo "result off x1 port, filter mode       $roff_x1_filter ohm"
-echo "result off x2 port, filter mode       $roff_x2_filter ohm"
-echo "result off x1 port, oscillator mode   $roff_x1_osc ohm"
-echo "result off x1 port at vcm - 0.25 V    $roff_x1_trough ohm"
-echo "result off x2 port at vcm - 0.25 V    $roff_x2_trough ohm"
-echo "result off x1 port at vcm + 0.25 V    $roff_x1_peak ohm"
-echo "result off x2 port at vcm + 0.25 V    $roff_x2_peak ohm"
-echo "result clamp release step on x2       $&clamp_step mV"
+echo "result off yin-vcm gate, filter mode  $roff_yin_vcm ohm"
+echo "result off vin-yin gate, osc mode     $roff_vin_yin ohm"
+echo "result off vin at vcm - 0.25 V        $roff_vin_trough ohm"
+echo "result off vin at vcm + 0.25 V        $roff_vin_peak ohm"
 
-compose ron_all  values $ron_vin_yin $ron_yin_vcm $ron_x1_vcm $ron_x2_vcm
-compose roff_all values $roff_x1_filter $roff_x2_filter $roff_x1_osc
+compose ron_all  values $ron_vin_yin $ron_yin_vcm
+compose roff_all values $roff_yin_vcm $roff_vin_yin
 let ron_max  = vecmax(ron_all)
 let roff_min = vecmin(roff_all)
 echo "ron_max_ohm = $&ron_max"

@@ -8,8 +8,8 @@ Oscillator start-up, amplitude and offset at the trimmed code
 .param osc_on = 1
 
 * Design value of the oscillator-to-filter offset, the middle of this bench's
-* spread on the extracted DDTA over the four corners and the tt samples
-.csparam offset_design_pct = -1.98
+* spread on the extracted DDTA over the four corners and their samples
+.csparam offset_design_pct = -3.15
 
 .include $ROOT/cells/core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -56,9 +56,16 @@ destroy all
 save v(bp) v(lp) v(xcore.x1) v(xcore.vcm) v(vdd) v(four_ut)
 + v(xcore.xddtaa.tk3) v(xcore.xddtaa.tk6) v(xcore.xddtab.tk3) v(xcore.xddtab.tk6)
 tran 2u 18m 0 2u uic
-let bpac = v(bp) - v(xcore.vcm)
-let x1ac = v(xcore.x1) - v(xcore.vcm)
-let lpac = v(lp) - v(xcore.vcm)
+
+* Swings are taken about each node's own mean over the last 6 ms, because
+* under mismatch bp sits several mV from vcm and a small oscillation would
+* then not cross vcm.
+meas tran bp_centre avg v(bp) from = 12m to = 18m
+meas tran x1_centre avg v(xcore.x1) from = 12m to = 18m
+meas tran lp_centre avg v(lp) from = 12m to = 18m
+let bpac = v(bp) - bp_centre
+let x1ac = v(xcore.x1) - x1_centre
+let lpac = v(lp) - lp_centre
 
 * ----------------------------------------------------------------------------
 * Frequency over the last ten whole periods

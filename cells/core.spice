@@ -16,9 +16,9 @@
 * Biquad
 * ----------------------------------------------------------------------------
 xddtaa   yin   vcmf  vcmf  wa    vcmf  vss   x1    lp    x1    seta  ida   vb
-+        rst   osc   vcm   vdd   vss   ddta
++        rst   osc   clamp vcm   vdd   vss   ddta
 xddtab   x1    vcmf  vcmf  bp    bp    bp    vcmf  vcmf  lp    setb  idb   vb
-+        rst   vss   vcm   vdd   vss   ddta
++        rst   vss   clamp vcm   vdd   vss   ddta
 
 * Integrating capacitors, bottom plates on vss. Each node also carries the
 * plates and devices listed in the estimated loads, so C1 is the larger.
@@ -44,7 +44,7 @@ xc2i     lp    vss   cap_cmim w=74.6u l=74.6u
 * Trim, mode, comparator and bias
 * ----------------------------------------------------------------------------
 xdac     b0    b1    b2    b3    b4    b5    iu    seta  setb  vdd   vss   dac
-xmode    osc   clamp kick  vin   yin   vcm   x1    lp    vdd   vss   mode
+xmode    osc   kick  vin   yin   vcm   lp    vdd   vss   mode
 xcmp     bp    vcm   comp_en comp icmp  vdd   vss   comparator
 xbias    iref  en    rst   vcm   vcmf  vb    ida   idb   icmp  iu    vdd   vss   bias
 

@@ -8,7 +8,7 @@
 * DC loop (the follower input or output, the TA output), so the operating
 * point is defined without the capacitors. rst shorts every pseudo-resistor.
 
-.subckt ddta y1 y2 y3 w vp vq vn1 vn2 o iset ibias vb rst lim vcm vdd vss
+.subckt ddta y1 y2 y3 w vp vq vn1 vn2 o iset ibias vb rst lim hold vcm vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias inputs
@@ -110,6 +110,10 @@ xstn     tbn   rst   o     vss  sg13_lv_nmos w=1u   l=0.5u
 * When lim is low the tail and the nfet mirror are thick-oxide devices with
 * their gates held low, and every pfet is cut at its source, so no path from
 * the supply reaches o through the near-native long nfets.
+* The pair compares o with lr, which hold ties to o and a pseudo-resistor
+* then keeps at o's DC, with a time constant of 150 ms at ff_hot and minutes
+* at ss_cold. Against vcm, X1's own offset of up to 7 mV under mismatch held
+* the pair saturated and the oscillator never started.
 xlinvn   limb  lim   vss   vss  sg13_lv_nmos w=0.5u l=0.13u     ; lim complement
 xlinvp   limb  lim   vdd   vdd  sg13_lv_pmos w=1u   l=0.5u
 xlcopy   lsw   iset  vdd   vdd  sg13_lv_pmos w=2u   l=16u       ; a sixth of an Iset unit
@@ -117,15 +121,19 @@ xlswc    lgate limb  lsw   vdd  sg13_lv_pmos w=1u   l=0.5u      ; series switch
 xldiode  lgate lgate vss   vss  sg13_hv_nmos w=30u  l=2.5u ng=3 ; three 5 nA units
 xloff    lgate limb  vss   vss  sg13_hv_nmos w=1u   l=0.45u     ; holds the tail off
 xltail   lsrc  lgate vss   vss  sg13_hv_nmos w=30u  l=2.5u ng=3 ; tail, fA when off
-xlin     la    o     lsrc  vss  sg13_lv_nmos w=2u   l=2u        ; small, so the loads' poles sit near 1 MHz
-xlref    lb    vcm   lsrc  vss  sg13_lv_nmos w=2u   l=2u
+xlin     la    o     lsrc  vss  sg13_lv_nmos w=4u   l=4u        ; 16 um2, 1 mV of offset
+xlref    lb    lr    lsrc  vss  sg13_lv_nmos w=4u   l=4u
+xclr     lr    vcm   cap_cmim w=26u   l=26u                     ; 1 pF, to vcm so that lr moves with it
+xrlr1    lr    lr    o     o    sg13_hv_pmos w=0.5u l=4u    ; 136 GOhm at ff_hot, 1 Hz with xclr
+xrlr2    o     o     lr    lr   sg13_hv_pmos w=0.5u l=4u
+xslr     lr    hold  o     vss  sg13_lv_nmos w=0.5u l=0.5u      ; gate 0.3 V below both ends when off
 xlsw     lsp   limb  vdd   vdd  sg13_hv_pmos w=20u  l=0.5u      ; source switch of every pfet below
-xlda     la    la    lsp   vdd  sg13_lv_pmos w=1u   l=2u        ; diode load a
-xlxa     la    lb    lsp   vdd  sg13_lv_pmos w=0.7u l=2u     ; cross-coupled, 0.7 of the diode
-xldb     lb    lb    lsp   vdd  sg13_lv_pmos w=1u   l=2u        ; diode load b
-xlxb     lb    la    lsp   vdd  sg13_lv_pmos w=0.7u l=2u
-xlca     o     la    lsp   vdd  sg13_lv_pmos w=1u   l=2u        ; copy of diode a into o
-xlcb     lm    lb    lsp   vdd  sg13_lv_pmos w=1u   l=2u        ; copy of diode b into the nfet mirror
+xlda     la    la    lsp   vdd  sg13_lv_pmos w=2.5u l=5u      ; diode load a, 12.5 um2 for 2 mV of offset
+xlxa     la    lb    lsp   vdd  sg13_lv_pmos w=1.75u l=5u     ; cross-coupled, 0.7 of the diode
+xldb     lb    lb    lsp   vdd  sg13_lv_pmos w=2.5u l=5u      ; diode load b
+xlxb     lb    la    lsp   vdd  sg13_lv_pmos w=1.75u l=5u
+xlca     o     la    lsp   vdd  sg13_lv_pmos w=2.5u l=5u      ; copy of diode a into o
+xlcb     lm    lb    lsp   vdd  sg13_lv_pmos w=2.5u l=5u      ; copy of diode b into the nfet mirror
 xlnm     lm    lm    vss   vss  sg13_hv_nmos w=4u   l=1u        ; nfet mirror, fA when off
 xlno     o     lm    vss   vss  sg13_hv_nmos w=4u   l=1u        ; sinks from o
 xlmoff   lm    limb  vss   vss  sg13_hv_nmos w=1u   l=0.45u     ; holds the mirror off

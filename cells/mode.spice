@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* mode.spice   Filter and oscillator mode switches, clamps and kick
+* mode.spice   Filter and oscillator mode switches and kick
 * ----------------------------------------------------------------------------
 
-.subckt mode osc clamp kick vin yin vcm x1 x2 vdd vss
+.subckt mode osc kick vin yin vcm x2 vdd vss
 
 * ----------------------------------------------------------------------------
 * Mode complement
@@ -20,12 +20,6 @@ xvinp     vin   osc    yin   vdd  sg13_lv_pmos w=4u   l=0.5u  ; holds 420 kOhm a
 xyincm    yin   osc    vcm   vss  sg13_lv_nmos w=2u   l=2u    ; 140 kOhm at mid-supply, ss_cold
 
 * ----------------------------------------------------------------------------
-* Integrator clamps
-* ----------------------------------------------------------------------------
-xclampx1  x1    clamp  vcm   vss  sg13_lv_nmos w=2u   l=2u    ; 16 us into 110 pF at ss_cold, 300 GOhm off at ff_hot
-xclampx2  x2    clamp  vcm   vss  sg13_lv_nmos w=2u   l=2u    ; as x1
-
-* ----------------------------------------------------------------------------
 * Start kick
 * ----------------------------------------------------------------------------
 * One edge moves x2 by vdd·Ck/(Ck + C2), 21 mV to 24 mV with 78 pF on x2.
@@ -41,13 +35,11 @@ xkickcap  x2    kickb  cap_cmim   w=40.8u l=40.8u             ; 2.5 pF, vdd/32 o
 * kickb carries about 50 fF of the kick capacitor's bottom plate.
 cwosc     osc   vss  5f
 cwoscb    oscb  vss  5f
-cwclamp   clamp vss  4f
 cwkick    kick  vss  2f
 cwkickb   kickb vss  50f
 cwvin     vin   vss  5f
 cwyin     yin   vss  4f
 cwvcm     vcm   vss  6f
-cwx1      x1    vss  4f
 cwx2      x2    vss  6f
 
 .ends mode

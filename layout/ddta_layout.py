@@ -18,7 +18,7 @@ TOP     = "ddta"
 SUPPLY  = "vdd"
 GROUND  = "vss"
 BULKS   = ("dbp", "dbn", "tbp", "tbn")
-CONTROL = ("rst", "lim")
+CONTROL = ("rst", "lim", "hold")
 
 # ----------------------------------------------------------------------------
 # Layers
@@ -77,7 +77,7 @@ TRACK        =  0.30    # horizontal tracks on Metal3
 TRACK_PITCH  =  0.70
 TRACK_GAP    =  1.00    # between two nets on one track
 CHANNEL_TOP  =  1.00    # lowest row feature to the first track
-CONTROL_KEEP =  5.00    # bulk nodes against rst and lim, along a track
+CONTROL_KEEP =  5.00    # bulk nodes against rst, lim and hold, along a track
 
 PLATE_GAP_Y  =  2.00    # Metal5 plates, row to row
 SLOT_FIRST   =  1.20    # plate edge to the first line of its gap
@@ -409,12 +409,16 @@ def plan_groups(elements):
 # a 3 x 3 core along its three wrapped diagonals (dummies on the main one), so
 # that both bulks and the dummies share the core's centre and every row and
 # column holds one of each. One unit on each bulk makes a pair, mirrored about
-# the array's centre. A ring of dummies surrounds the core. Every plate is led
-# out to the gap on its right, where each net has its own Metal2 line up to
-# the channel.
+# the array's centre, and a plate with no partner sits alone. A ring of
+# dummies surrounds the core. Every plate is led out to the gap on its right,
+# where each net has its own Metal2 line up to the channel.
 
 def plan_array(caps):
     tops = list(dict.fromkeys(cap.nets[0] for cap in caps))
+    if len(caps) == 1:
+        grid_ = [[None] * 3 for _ in range(3)]
+        grid_[1][1] = caps[0]
+        return grid_
     if len(tops) != 2:
         fail(f"plates of one size on {len(tops)} bulks: {' '.join(tops)}")
     sides = [[cap for cap in caps if cap.nets[0] == net] for net in tops]
@@ -533,7 +537,7 @@ def draw_array(canvas, units, size, x0, top):
 
 def assign_tracks(spans):
     """Left-edge packing. A bulk node's track has no neighbour but vss on the
-    rows beside it, and keeps CONTROL_KEEP from rst and lim on its own row."""
+    rows beside it, and keeps CONTROL_KEEP from rst, lim and hold on its own row."""
     def clash(one, other, margin):
         return one[0] - margin < other[1] and other[0] - margin < one[1]
 
@@ -596,7 +600,7 @@ def check_pins(pins, layer):
 
 
 def check_control(canvas):
-    """No wire of a bulk node runs beside one of rst or lim."""
+    """No wire of a bulk node runs beside one of rst, lim or hold."""
     for net, x, low, high in canvas.verticals:
         if net not in BULKS:
             continue

@@ -9,7 +9,7 @@
 # whole or the next whole number of clk cycles with equal chance, so a bit
 # flips where the exact count is TARGET + 1/2, and the target is rounded
 # from N * 32768 / f_t - 1/2.
-OSC_OFFSET_PCT ?= -1.98
+OSC_OFFSET_PCT ?= -3.15
 
 cal_count = $(shell awk -v offset='$(OSC_OFFSET_PCT)' -v periods=$(1) 'BEGIN { \
     if (offset !~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)$$/) exit 1; \

@@ -27,7 +27,7 @@ module wakeband_cal #(
     input  logic       comp,       // comparator, asynchronous
     output logic [5:0] code,       // DAC trim code
     output logic       rst,        // floating-bulk reset
-    output logic       clamp,      // integrator clamp
+    output logic       clamp,      // hold of the oscillator reference
     output logic       osc,        // oscillator mode
     output logic       kick,       // start kick
     output logic       comp_en,    // comparator enable
@@ -76,9 +76,9 @@ module wakeband_cal #(
     // ------------------------------------------------------------------------
 
     typedef enum logic [2:0] {
-        S_RST    = 3'd0,  // bulks reset, integrators clamped
-        S_CLAMP  = 3'd1,  // integrators clamped
-        S_MODE   = 3'd2,  // clamp released
+        S_RST    = 3'd0,  // bulks reset, reference held
+        S_CLAMP  = 3'd1,  // reference held
+        S_MODE   = 3'd2,  // reference released
         S_KICK   = 3'd3,  // oscillator mode, kick
         S_START  = 3'd4,  // wait for the oscillation
         S_SETTLE = 3'd5,  // trial bit set, skip edges

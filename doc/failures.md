@@ -111,3 +111,27 @@ Output a's units first had fingers 4/3 as wide as output b's. The narrow-width e
 ### 2.14 Channel run time
 
 The channel bench took 16 min 22 s of CPU for 48 ms at tt with the clock from a pulse source (channel, tt, while other runs shared the cores). Each corner of the pulse is a breakpoint that cuts the step, so the run took about 50 steps a clock period. The clock now comes from a sine through the kit buffer, as from a crystal oscillator, and the deck uses trapezoidal steps. The same run took 6 min 36 s and gave the same code and ready time.
+
+### 2.15 Oscillator dead under mismatch
+
+On the extracted DDTA, mismatch sample 3 did not oscillate at ss_cold and ff_hot_low, and two ff_hot samples had not settled their amplitude by the end of the run (osc, four corners with six samples each). The negative conductance's pair compared X1 with vcm. Under mismatch X1's own DC sits up to 7 mV from vcm in filter mode, and the pair's own offset reached 6.9 mV (operating points of each sample rerun in oscillator mode, with the pair's balance point found by a DC sweep of X1). The pair saturates within about 8 mV, and at DC its negative conductance is about half the conductance of X1, which doubled the offset of sample 3 to 14.7 mV. The oscillation amplitude is about 20 mV, so the pair stayed saturated and had no small-signal gain left.
+
+Three changes were tried on the schematic at ss_cold with six samples. Both pair gates coupled through plates, with pseudo-resistors and reset to vcm, left three of six samples dead, because the gates were reset while X1 was clamped to vcm and X1 then moved to its own DC. The pair compared with w (DDA A's output, which carries part of X1's offset) and sized 4 um by 4 um left one sample dead. A reference lr, tied to X1 by a switch and held by a 1 pF plate and a pseudo-resistor, made every sample oscillate at ss_cold on the schematic, but on the extracted DDTA it left four of six dead. With X1 free and X2 still clamped, TA B drove its output current into the clamp and pulled vcm 8 mV low until the clamp opened, and lr, held on a plate to vcm, moved with it.
+
+The integrator clamps are gone. X1 and X2 settle at their own DC while the bulks are reset, and the clamp signal of the entry sequence now releases the hold of lr, 8 clk periods after the bulk release, so lr takes X1's DC. The pseudo-resistor behind the hold has a time constant of 150 ms at ff_hot and minutes at ss_cold, so it adds no phase at 2 kHz and keeps lr at X1's DC between calibrations. The pair is 4 um by 4 um. Every sample at ss_cold and ff_hot_low then oscillated (osc, extracted), and the design value of the offset went from -1.98% to -2.28%, the middle of the spread.
+
+## 3 Drawn DDTA
+
+Each failure met while drawing the DDTA and simulating it extracted is kept below.
+
+### 3.1 Offset shifted by the extraction
+
+With the extracted DDTA in place of the schematic, the oscillator-to-filter offset moved from about -1.23%, the design value taken from the schematic, to -1.76% at tt (osc, tt). The extracted netlist adds 2521 fF of wiring over the block. No run isolated the node that moved it, though the loads of the negative conductance are known to set part of the offset through their poles (section 2.3). The design value of the offset and the logic's count targets were moved to the extracted figure, and the schematic's estimated wire loads inside the DDTA were removed.
+
+### 3.2 Device names of the extracted netlist
+
+The noise and power benches named schematic devices (xcore.xddtaa.xtin1 and the like) in their saves. The extracted netlist names its devices by number and splits multi-finger devices, so both benches stopped on unknown vectors. The noise bench now writes its noise totals, and tcl/noise_breakdown.tcl traces each extracted device to its schematic device by model and terminal nets before it sums each block. The power bench prints the DDTA current as the core current less the bias, the comparator and the mode network.
+
+### 3.3 Mode bench at the cold crossing
+
+At ss_cold with 0.75 V the mode bench stopped with "argument out of range for divide", because the current step of an off port was exactly zero. Off currents there are of the order of the solver's round-off, a few 1e-16 A. The bench floors each off step at 1 fA, so a port above 2e13 Ohm reads as that bound (crossing corners, mode bench rerun at ss_cold_high).

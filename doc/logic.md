@@ -19,7 +19,7 @@ The module's parameters are listed below. TARGET and TARGET_FINE come from mk/lo
 | PERIODS_FINE | 16 | oscillator periods counted for bits 1 and 0 |
 | FINE_BITS | 2 | lower bits counted over PERIODS_FINE |
 | RST_CYCLES | 32 | clk edges from enable to the release of rst |
-| CLAMP_CYCLES | 8 | clk edges from the release of rst to the release of clamp |
+| CLAMP_CYCLES | 8 | clk edges from the release of rst to the fall of clamp |
 | KICK_CYCLES | 2 | length of the kick in clk cycles |
 | START_EDGES | 3 | comparator rising edges that show the oscillation has started |
 | SETTLE_EDGES | 1 | comparator rising edges after a trial bit is set, the last of which opens the count |
@@ -37,7 +37,7 @@ The cell netlist and the co-simulation have the ports below, in order. Logic lev
 | comp | input | comparator output, asynchronous to clk |
 | code0 to code5 | output | DAC trim code, code5 is the MSB |
 | rst | output | floating-bulk reset of the DDTAs |
-| clamp | output | clamp of X1 and X2 to vcm |
+| clamp | output | high ties the oscillator reference lr of DDTA A to X1, low holds it |
 | osc | output | oscillator mode |
 | kick | output | start step on X2 |
 | comp_en | output | comparator enable |
@@ -68,7 +68,7 @@ At every rise of enable the logic runs the sequence in the next table, which the
 | Edge | Time from enable | Event |
 |---|---|---|
 | 32 | 0.98 ms | rst falls (bulk release) |
-| 40 | 1.22 ms | clamp falls (clamp release) |
+| 40 | 1.22 ms | clamp falls (reference hold) |
 | 41 | 1.25 ms | osc and comp_en rise (oscillator mode) |
 | 42 | 1.28 ms | kick rises |
 | 44 | 1.34 ms | kick falls |
