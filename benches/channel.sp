@@ -13,8 +13,11 @@ Whole channel: calibration from enable, then a 2 kHz burst and three tones
 * The search runs for about 38 ms of clock and oscillator edges. A looser
 * reltol halves the run time, and the counts it decides are whole periods.
 * Trapezoidal steps take 28% fewer points than gear here, and gave the same
-* code and ready time as a gear run (channel bench, tt).
-.option reltol=1e-3 method=trap
+* code and ready time as a gear run (channel bench, tt). Pure trapezoidal
+* steps rang on the source node of the negative conductance's pair as
+* oscillator mode turned it on at ss_cold, and the run stopped with
+* "timestep too small"; xmu = 0.4 damps that ringing.
+.option reltol=1e-3 method=trap xmu=0.4
 
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/wakeband.spice

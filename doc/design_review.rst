@@ -8,9 +8,11 @@ Wakeband filter design review
 The plan was reviewed before design work by reading the specification and
 the plan, working concrete cases by hand. The table below holds each finding
 with its failing case, its severity, the fix taken and the test or run that
-covers it. Entries R1 to R11 come from the review of the first plan, and
-entries C1 to C5 from the second review of the plan. A run named as still to
-come is listed in signoff/pending.
+covers it. Entries R1 to R11 come from the review of the first plan,
+entries C1 to C5 from the second review of the plan, and entries R12 to R22
+from the review of the first cut. A run named as still to come is listed in
+signoff/pending. Figures named without a folder are from the sign-off run of
+section 2.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +41,10 @@ come is listed in signoff/pending.
      - TA shot noise and mirror flicker exceed the integrator budget at
        ff_hot_low.
      - Blocks noise
-     - Budget kept at ff_hot_low, mirrors long.
-     - The noise row at ff_hot_low (still to come at the corners).
+     - Budget kept at ff_hot_low, mirrors long; see R13 for the second
+       cut.
+     - The noise row at every corner: 135.7 uV at ff_hot_low, the worst
+       corner, against 150 uV (noise).
    * - R4
      - Tails and the iset diodes were left out of the power table.
      - Blocks power
@@ -50,10 +54,11 @@ come is listed in signoff/pending.
      - An oscillator limited by the rails gives an offset to the filter
        frequency that varies by about ±5% over the corners.
      - Blocks f0_cal
-     - Regeneration on TA B, loss on TA A. The first cut still settles at
-       the output compliance, so the spread is open.
-     - Project row osc_offset at every corner. Still open: -23.4% at tt
-       against +15.8% at ff_hot and +10.7% at ff_hot_low (osc bench).
+     - Every damping term on X1: the loss, and in oscillator mode a
+       saturating negative conductance whose tail is copied from Iset
+       (R12).
+     - Project row osc_offset at every corner: -0.35% to +0.38% from the
+       design value of -3.15% (osc).
    * - R6
      - The clock gate freezes the calibrate synchroniser after ready.
      - Blocks calibrate
@@ -73,9 +78,10 @@ come is listed in signoff/pending.
      - Costs f0 margin
      - Bulks reset at every enable and released after vcm, X1 and X2
        settle.
-     - Startup bench (met, 1.06 ms at worst), and the channel bench prints
-       each bulk's drift over the 10 ms after ready (4.9 mV at tt, 21 mV
-       at ff_hot on DDTA B).
+     - Startup bench (0.78 ms at worst, ss_cold), the channel bench's
+       print of each bulk's drift over the 10 ms after ready, and the
+       released bench, which reads the centre from the just-released state
+       (R14).
    * - R9
      - Mode gates in weak inversion leak onto X1 at ff_hot and lower Q.
      - Blocks bp_gain hot
@@ -99,23 +105,27 @@ come is listed in signoff/pending.
      - Blocks the 4% hold over temperature
      - iref is specified proportional to absolute temperature, and every
        bench draws a PTAT sink.
-     - A run that calibrates at 27 C and measures at 0 C and 70 C with the
-       code held (still to come).
+     - Project row temperature_hold (hold bench): the code found at 27 C,
+       held at 0 C and 70 C, puts the centre at 1953 Hz at worst
+       (ss_cold), inside 1920 Hz to 2080 Hz.
    * - C2
      - The channel row passes when the transistor search picks a code 17%
        off, because the burst gain barely moves.
      - Blocks channel
      - The channel bench reads the centre frequency at the picked code.
      - Project row channel_centre (1920 Hz to 2080 Hz) beside channel,
-       read from three tones in the transient at the picked code. Met at tt
-       (1943 Hz) and ss_cold (2060 Hz), open at the hot corners.
+       read from three tones in the transient at the picked code, at every
+       corner (channel; figures in section 2).
    * - C3
      - The kick can fire while the bulks are still in reset and X1 and X2
        drift open-loop.
      - Costs osc_startup
-     - The logic drives rst, holds the clamps over the release, and kicks
-       after the clamps open. The osc bench runs the same sequence.
-     - osc bench and the channel bench.
+     - The logic drives rst, releases the hold of the negative
+       conductance's reference 8 clk periods after the bulks, then enters
+       oscillator mode and kicks. The osc bench, the channel bench and the
+       logic run one entry sequence (benches/entry.inc).
+     - osc bench and the channel bench; the integrator clamps are gone
+       (R12 and the oscillator failure notes).
    * - C4
      - The logic's cells are never shown to work at 0.65 V at any corner.
      - Blocks logic at low supply
@@ -133,3 +143,106 @@ come is listed in signoff/pending.
        calibrate edges during a search are ignored and cleared.
      - Icarus cases calibrate_low_at_enable, calibrate_high_at_enable and
        calibrate_during_search.
+   * - R12
+     - The oscillator grew to the TA output compliance, so its offset to
+       the filter followed the corner (-23.4% at tt, +15.8% at ff_hot) and
+       the search ended at code 0 at both hot corners.
+     - Blocks f0_cal and channel
+     - Every damping term on X1. A gate-driven nfet pair at DDTA A's
+       output, with its tail copied from Iset and on only in oscillator
+       mode, adds a negative conductance that saturates. It compares X1
+       with a reference held at X1's own DC. TA B and the plates on X2 do
+       not change between the modes.
+     - Rows osc_offset (-0.35% to +0.38% at the four corners) and
+       osc_offset_mismatch (-0.15% to +0.63% over 6 samples) against
+       ±1.0% (osc, ss_cold included).
+   * - R13
+     - Noise of 401 uV to 587 uV against 150 uV, from mirror flicker,
+       TA thermal noise and an unfiltered vcm.
+     - Blocks noise and dr
+     - TA B's weight at 0.90 through a third plate from bp, TA A at 4/3 of
+       TA B's current, the DDA B bias doubled, mirrors of ten times the
+       area in weak inversion, a filtered vcm for the plates that never
+       switch.
+     - Row noise: 104.8 uV to 135.7 uV at the four corners (noise, with
+       each block's contribution and flicker share). The design target of
+       120 uV is missed at ff_hot and ff_hot_low; see the design failure
+       notes.
+   * - R14
+     - The weak reset read the centre about 2% high, and the offset's
+       design value and the logic's targets came from that figure.
+     - Costs f0 accuracy
+     - Small-signal benches hold each floating node by a 1 TH inductor to
+       the node its reset ties it to, which is the just-released state.
+     - Row released_agree: the AC centre at the trim against the centre
+       read from a released transient, -0.04% to +0.05% at the four
+       corners against ±0.3% (released).
+   * - R15
+     - The untrimmed centre moved +3.1% from 27 C to 70 C and -2.7% over
+       the supply with the code held.
+     - Blocks the hold over temperature and supply
+     - iref is PTAT, and the rows read the drift from the released state
+       at the held code.
+     - Rows temperature_hold (1953 Hz to 1984 Hz) and supply_hold
+       (1977 Hz to 1990 Hz), both within 1920 Hz to 2080 Hz (hold).
+   * - R16
+     - The channel bench at ss_cold ran past the 30-minute time-out on a
+       CI-class machine, and CI took 37 minutes.
+     - Blocks CI
+     - A sine clock through the kit buffer instead of a pulse source,
+       trapezoidal steps, and shorter quiet and tone windows.
+     - Bench CPU time note: every bench at every corner and the whole CI's
+       wall time.
+   * - R17
+     - 2 of 6 THD mismatch samples above 1% (1.58% at tt sample 3).
+     - Blocks thd_mismatch
+     - The samples' node voltages and harmonics were printed by the thd
+       bench; the tails and inputs were widened so that no stage runs
+       below 4 UT at the peak of the swing (design failure notes).
+     - Row thd_mismatch: 0.41% to 0.52% over 6 samples (thd).
+   * - R18
+     - A diode clamp's current changes by a factor of 400 to 2000 over the
+       corners, so it either stops the oscillator at ff_hot or lets it
+       reach the compliance at ss_cold.
+     - Blocks osc_startup and f0_cal
+     - The integrator clamps are gone. The amplitude is set by the
+       saturating negative conductance of R12.
+     - Row osc_compliance: at least 108 mV inside the compliance of X1,
+       X2 and bp (ff_hot_low) against 100 mV (osc).
+   * - R19
+     - The weights b = c = a = 0.45 make X2 swing twice as far as X1.
+     - Blocks thd and the oscillator at 0.65 V
+     - a = Q·c, with C2 at 1.13 times C1 for TA B's weight of 0.90.
+     - Row thd at ss_cold (0.64%) and the headroom print of the thd bench.
+   * - R20
+     - Moderate inversion does not fit the stack into 0.65 V at ss_cold.
+     - Costs noise margin
+     - Tails and loads in weak inversion.
+     - Row noise at ss_cold (104.8 uV) and the headroom print of the thd
+       bench.
+   * - R21
+     - A count of both clock edges does not halve the quantisation.
+     - Costs f0_cal margin
+     - The two lowest bits count over sixteen oscillator periods.
+     - Icarus cases threshold_coarse_kept, threshold_coarse_cleared,
+       threshold_fine_kept and threshold_fine_cleared in make
+       test-logic, and the row channel_centre.
+   * - R22
+     - The kit's latch-based clock gate toggles its clock inverter in
+       filter mode.
+     - Blocks nothing switching in filter mode
+     - A plain AND gate at the clk pin, enabled by a flop on the falling
+       edge and woken by the calibrate capture.
+     - Icarus case quiet_after_ready on the RTL and on the cell netlist,
+       which counts the transitions of every logic net over 2 ms after
+       ready (make test-logic). The same count on kit cells in ngspice at
+       every corner is still to come (logic_gates_corners in
+       signoff/pending).
+
+2 Run
+=====
+
+The figures above without a folder are from `signoff run
+signoff/wakeband.toml` on 2026-12-24 (folder build/signoff/wakeband), with
+the DDTA extracted from its layout, except the channel and power figures,
+which are from the runs named in the README's results section.

@@ -120,6 +120,16 @@ Three changes were tried on the schematic at ss_cold with six samples. Both pair
 
 The integrator clamps are gone. X1 and X2 settle at their own DC while the bulks are reset, and the clamp signal of the entry sequence now releases the hold of lr, 8 clk periods after the bulk release, so lr takes X1's DC. The pseudo-resistor behind the hold has a time constant of 150 ms at ff_hot and minutes at ss_cold, so it adds no phase at 2 kHz and keeps lr at X1's DC between calibrations. The pair is 4 um by 4 um. Every sample at ss_cold and ff_hot_low then oscillated (osc, extracted), and the design value of the offset went from -1.98% to -2.28%, the middle of the spread.
 
+That left sample 6 dead at ff_hot and ff_hot_low, where the pair's own offset reached 5.7 mV against a saturation range of about 8 mV (the pair's balance point found by a DC sweep of X1 with lr held by a source). The offset came from the loads of the pair, which were 1.5 um by 3 um. They were enlarged to 2.5 um by 5 um for the diodes and their copies and 1.75 um by 5 um for the cross-coupled devices, about 2.8 times the area for about 0.6 times the offset. The larger loads add a pole that moved the oscillator-to-filter offset by about -0.87%, and the design value went from -2.28% to -3.15%. With them every sample of every corner oscillated and met the start-up, offset and compliance rows (osc, extracted, four corners with six samples each, 4 min 58 s on 8 cores).
+
+Two faults of the bench were met on the way. With lr tied by the operating-point inductor to X1, ngspice failed the operating point at some trim codes; the inductor now ties lr to vcm, as the hold does at start. The swings of bp, X1 and lp were taken about vcm, so an output whose DC sat a few millivolts from vcm read a larger amplitude than it had; each swing is now taken about the node's own mean over the last periods.
+
+### 2.16 THD under mismatch
+
+In the first cut tt mismatch sample 3 gave 1.58% THD against 0.46% nominal (thd, six samples at tt). The first cut's thd deck was rerun from a scratch checkout of the first cut, with the DC point and ngspice's Fourier analysis of each DDTA node added (not kept). In sample 3 X1 sat 27 mV above vcm, lp 37 mV and bp 34 mV, while DDA A's output wa stayed within 6 mV of the input. The second harmonic of X1 was 6 times the nominal one (1.46 mV against 0.24 mV), bp carried it (1.42 mV), and wa's distortion stayed at 0.03%. At DC each integrator's TA must see no net input, so X1's DC is TA B's input offset over its plate weight, and lp's is TA A's over its weight. With the first cut's weights of about 0.45 and its small mirrors these offsets reached about 30 mV, and X1 swung 92 mV about a point 27 mV off centre, into the asymmetric part of TA A's output stage. The cause is thus the TAs' offsets as multiplied by their small weights, not a single device.
+
+The second cut raised TA B's weight on X1 to 0.90 and TA A's on lp to 0.60, doubled the W/L of the TA inputs and gave the mirrors ten times the area (section 2.12 and 2.10). In the same six samples X1 now sits within 3.8 mV of the input's DC, lp within 7.6 mV and bp within 4.6 mV, and THD is 0.41% to 0.52% (thd, six samples at tt, extracted DDTA, sign-off run of the README).
+
 ## 3 Drawn DDTA
 
 Each failure met while drawing the DDTA and simulating it extracted is kept below.
@@ -131,6 +141,14 @@ With the extracted DDTA in place of the schematic, the oscillator-to-filter offs
 ### 3.2 Device names of the extracted netlist
 
 The noise and power benches named schematic devices (xcore.xddtaa.xtin1 and the like) in their saves. The extracted netlist names its devices by number and splits multi-finger devices, so both benches stopped on unknown vectors. The noise bench now writes its noise totals, and tcl/noise_breakdown.tcl traces each extracted device to its schematic device by model and terminal nets before it sums each block. The power bench prints the DDTA current as the core current less the bias, the comparator and the mode network.
+
+### 3.4 Power bench operating point
+
+With the reference lr held by its pseudo-resistor alone while clamp is low, the power bench's operating point failed at tt ("Transient op failed, timestep too small", sign-off run before this note). The bench starts in the ready state, where clamp is low. The deck now ties lr to vcm with a 1 TH inductor at DC, as benches/bulk_hold.inc does for the other filter-mode benches, and the run gave 1.873 uW (power, tt).
+
+### 3.5 Channel bench at ss_cold
+
+After the loads of the negative conductance were enlarged, the channel bench stopped at ss_cold with "timestep too small" at 1.345 ms, just after osc rose (sign-off run before this note). Every node voltage was saved up to that moment: after osc rose, the tail's gate line rose slowly, and its gate-drain capacitance lifted the pair's source node lsrc, left floating by its pull-up, to 0.717 V, 67 mV above the supply, before the tail conducted. lsrc then fell by 0.36 V within 5 us as the tail turned on, and the trapezoidal steps rang on it. A forward bias of 67 mV on the junctions of that node draws no current of note, so the circuit was left as it is. The same deck with gear steps or with trapezoidal steps damped by xmu = 0.4 ran through; a charge tolerance of 1e-12 C did not. The deck keeps trapezoidal steps with xmu = 0.4, and the bench met channel and channel_centre at the four corners in 5 min 7 s of wall time on 4 cores (18 min 15 s of CPU).
 
 ### 3.3 Mode bench at the cold crossing
 
