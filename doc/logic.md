@@ -13,8 +13,8 @@ The module's parameters are listed below. TARGET and TARGET_FINE come from mk/lo
 | Parameter | Value | Meaning |
 |---|---|---|
 | RESET_CODE | 26 | code held in reset and after a failed search |
-| TARGET | 130 | 8-period count above which an upper bit is kept |
-| TARGET_FINE | 261 | 16-period count above which a lower bit is kept |
+| TARGET | 134 | 8-period count above which an upper bit is kept |
+| TARGET_FINE | 269 | 16-period count above which a lower bit is kept |
 | PERIODS | 8 | oscillator periods counted for bits 5 to 2 |
 | PERIODS_FINE | 16 | oscillator periods counted for bits 1 and 0 |
 | FINE_BITS | 2 | lower bits counted over PERIODS_FINE |
@@ -79,42 +79,42 @@ From the idle state the gate opens at most 1.5 clk periods after enable falls, s
 
 After the kick the logic waits for three comparator rising edges, then sets code 32. For each trial bit the count opens at the first comparator rising edge after the bit is set and closes eight periods later for bits 5 to 2, sixteen for bits 1 and 0. The bit is kept when the count is above TARGET or TARGET_FINE, because the oscillation is then too slow, and the next bit is set. After the LSB the logic leaves oscillator mode, turns the comparator off and shuts the clock gate, and ready rises on the falling clk edge that shuts it.
 
-The search times and codes below come from the Icarus search cases, with the oscillator model at the stated scale of the frequency that puts code 26 at the centre (1997.7 Hz at code 26). RTL and netlist gave the same figures.
+The search times and codes below come from the Icarus search cases, with the oscillator model at the stated scale of the frequency that puts code 26 at the centre (1938.3 Hz at code 26, the oscillator's frequency when the filter sits at 2000 Hz). RTL and netlist gave the same figures (make test-logic).
 
 | Case | Scale | Ready after enable | Code | Codes the rule allows |
 |---|---|---|---|---|
-| search_typical | 1.00 | 37.87 ms | 26 | 26 |
-| search_17pct_slow | 0.83 | 38.48 ms | 44 | 44, 45 |
-| search_17pct_fast | 1.17 | 36.62 ms | 13 | 13 |
-| search_20pct_slow | 0.80 | 38.30 ms | 49 | 48, 49 |
-| search_20pct_fast | 1.20 | 36.41 ms | 11 | 11 |
-| search_below_range | 0.65 | 44.34 ms | 63 | 63 |
-| search_above_range | 1.45 | 32.71 ms | 0 | 0 |
+| search_typical | 1.00 | 39.00 ms | 26 | 26 |
+| search_17pct_slow | 0.83 | 39.61 ms | 44 | 44, 45 |
+| search_17pct_fast | 1.17 | 37.72 ms | 13 | 13 |
+| search_20pct_slow | 0.80 | 39.43 ms | 49 | 48, 49 |
+| search_20pct_fast | 1.20 | 37.47 ms | 11 | 11 |
+| search_below_range | 0.65 | 45.65 ms | 63 | 63 |
+| search_above_range | 1.45 | 33.69 ms | 0 | 0 |
 
-With START_EDGES at 4 search_typical ended at 38.39 ms, so 3 was kept. The kick gives the oscillator tens of millivolts at once, and the third edge comes two full periods after the first.
+With START_EDGES at 4 search_typical ended 0.5 ms later (Icarus, with the targets of an earlier offset), so 3 was kept. The kick gives the oscillator tens of millivolts at once, and the third edge comes two full periods after the first.
 
 ### 3.3 Targets
 
-The targets are derived in mk/logic.mk from one make variable, OSC_OFFSET_PCT, the design value of the oscillator-to-filter offset at tt in percent (0.0 until the oscillator is measured). The count is taken at
+The targets are derived in mk/logic.mk from one make variable, OSC_OFFSET_PCT, the design value of the oscillator-to-filter offset in percent. It is -3.15, the middle of the offsets that the osc bench measured at the four corners on the extracted DDTA (osc, sign-off run of the README). A count of N oscillator periods reads the whole or the next whole number of clk cycles with equal chance, so a bit flips where the exact count is TARGET + 1/2, and the targets are rounded from
 
 ```
 f_t         = 2000 Hz * (1 + OSC_OFFSET_PCT / 100) * (1 + 1/180)
-TARGET      = round(8 * 32768 / f_t)
-TARGET_FINE = round(16 * 32768 / f_t)
+TARGET      = round(8 * 32768 / f_t - 1/2)
+TARGET_FINE = round(16 * 32768 / f_t - 1/2)
 ```
 
-The factor 1 + 1/180 is half the DAC step at the typical code, so the code found, whose frequency lies in [f_t / (1 + s), f_t) for a DAC step s, is centred on the filter. At OSC_OFFSET_PCT = 0.0 f_t is 2011.1 Hz, TARGET is 130 and TARGET_FINE is 261. One count of the 16-period count is 0.38% of frequency. mk/logic.mk writes the targets to build/logic/target.inc for the decks, and a value that is not a number stops make.
+The factor 1 + 1/180 is half the DAC step at the typical code, so the code found, whose frequency lies in [f_t / (1 + s), f_t) for a DAC step s, is centred on the filter. At OSC_OFFSET_PCT = -3.15 f_t is 1947.8 Hz, TARGET is 134 and TARGET_FINE is 269. One count of the 16-period count is 0.37% of frequency. mk/logic.mk writes the targets to build/logic/target.inc for the decks, and a value that is not a number stops make.
 
 A count over x clk periods reads floor(x) or floor(x) + 1 depending on the phase of the window. A bit is therefore cleared at every phase for x ≤ TARGET and kept at every phase for x ≥ TARGET + 1, and between these the phase decides. The threshold cases put x a tenth of a count outside each bound at the trial code of bit 2 (8 periods) and of bit 0 (16 periods). The results are listed below (Icarus, RTL and netlist alike).
 
 | Case | Bit, trial code | Count | Code | Oscillator at the code |
 |---|---|---|---|---|
-| threshold_coarse_kept | 2, 28 | 131.10 | 28 | 1999.6 Hz |
-| threshold_coarse_cleared | 2, 28 | 129.90 | 27 | 1996.1 Hz |
-| threshold_fine_kept | 0, 27 | 262.10 | 27 | 2000.3 Hz |
-| threshold_fine_cleared | 0, 27 | 260.90 | 26 | 1987.5 Hz |
+| threshold_coarse_kept | 2, 28 | 135.10 | 28 | 1940.4 Hz |
+| threshold_coarse_cleared | 2, 28 | 133.90 | 27 | 1936.5 Hz |
+| threshold_fine_kept | 0, 27 | 270.10 | 27 | 1941.1 Hz |
+| threshold_fine_cleared | 0, 27 | 268.90 | 26 | 1928.3 Hz |
 
-The two fine cases lie 0.6 of an 8-period count apart, which an 8-period count cannot tell apart at every phase. Note that the middle of the band where the phase decides lies half a count above the target. Averaged over the phase, the fine decision is therefore taken at 16 · 32768 / 261.5 = 2004.9 Hz, 0.31% below f_t, of which 0.19% is the half count and 0.12% the rounding of TARGET_FINE.
+The two fine cases lie 0.6 of an 8-period count apart, which an 8-period count cannot tell apart at every phase. Averaged over the phase, the fine decision is taken at 16 · 32768 / 269.5 = 1945.4 Hz, 0.12% below f_t, which is the rounding of TARGET_FINE.
 
 ### 3.4 Clock gate
 
@@ -182,7 +182,7 @@ tests/logic/cosim_smoke.sp runs the co-simulation at tt against a behavioural os
 | Figure | Value |
 |---|---|
 | rst, clamp, oscillator mode, kick, kick length | 32, 8, 1, 1 and 2 clk periods |
-| ready after enable | 37.83 ms |
+| ready after enable | 38.96 ms |
 | Code, and the code the search rule gives | 26, 26, no bit left to the phase |
 | ready level | 0.70 V |
 | Oscillator mode after calibrate | 3.44 clk periods, kick one period later |
@@ -194,25 +194,25 @@ tests/logic/gate_smoke.sp starts the cell netlist in the ready state from the pr
 
 | Deck | Result | Figures |
 |---|---|---|
-| gate_smoke | pass | 20 clk edges, 0 gclk and fclk edges, gclk peak 0.7 uV, fclk peak 2.3 uV, 19.2 nA |
+| gate_smoke | pass | 20 clk edges, 0 gclk and fclk edges, gclk peak 0.7 uV, fclk peak 2.3 uV, 19.0 nA |
 | gate_sequence | fail, stopped at 0.20 ms | clock gate and levels pass, 19.3 nA in the ready state |
 
 gate_sequence stopped with "timestep too small" at node rst at 0.2006 ms, just after the calibrate edge (section 8.4), not on a wrong logic level.
 
-The power bench (benches/power.sp) runs the whole channel with the logic as kit cells in the ready state, clk running through a kit buffer, and the core and the logic fed through their own ammeters. The figures below are from `signoff sim signoff/wakeband.toml power --corner tt --samples 0`, averaged over 2 ms after 1 ms of settling, with the core as it stood in the working tree during its redesign.
+The power bench (benches/power.sp) runs the whole channel with the logic as kit cells in the ready state, clk running through a kit buffer, and the core and the logic fed through their own ammeters. The figures below are from `signoff sim signoff/wakeband.toml power --corner tt` on 2026-12-24 (folder build/signoff/power1), averaged over 2 ms after 1 ms of settling, with the extracted DDTA and the cells of this release.
 
 | Figure | tt (0.7 V, 27 C) |
 |---|---|
-| Supply power | 1.886 uW |
-| Core | 1.873 uW |
-| Logic | 0.0135 uW (19.2 nA) |
+| Supply power | 1.873 uW |
+| Core | 1.860 uW |
+| Logic | 0.0133 uW (19.0 nA) |
 | ready | 0.70 V |
 | Gated clock edges in the window | 0 |
 | clk edges in the window | 132 |
 | Highest control line (rst, clamp, osc, kick, comp_en) | 0.2 uV |
 | Code held | 26 |
 
-The bench took 4.0 min at tt on one thread. The logic draws leakage only.
+The bench took 3 min 43 s at tt on one thread. The logic draws leakage only.
 
 ## 8 Design failures
 
@@ -250,9 +250,6 @@ The first quiet run dumped only the nets of the netlist. On a copy of the RTL wi
 
 ## 9 Not yet done
 
-- OSC_OFFSET_PCT is 0.0 until the oscillator is measured.
-- The phase band puts the fine decision half a count above TARGET_FINE on average (section 3.3). Whether to fold that half count into the rounding of the targets is open.
 - The self-checking bench around the SystemVerilog model of the channel.
 - The kit's OpenROAD flow for the logic, with its slack at the slow and fast corners and its routing check.
 - gate_smoke and gate_sequence at ss_cold, ff_hot and ff_hot_low, and the power bench at ff_hot_low, for this design. gate_sequence fails at tt (section 8.4).
-- The channel bench was not run with the co-simulation in its new form.
