@@ -196,9 +196,11 @@ section 2.
    * - R17
      - 2 of 6 THD mismatch samples above 1% (1.58% at tt sample 3).
      - Blocks thd_mismatch
-     - The samples' node voltages and harmonics were printed by the thd
-       bench; the tails and inputs were widened so that no stage runs
-       below 4 UT at the peak of the swing (design failure notes).
+     - The first cut's sample, rerun with the DC point and harmonics of
+       each DDTA node, showed X1 27 mV off centre: each TA's offset over
+       its small plate weight sets an integrator's DC. TA B's weight went
+       to 0.90, TA A's to 0.60, the TA inputs and mirrors grew (design
+       failure notes, section 2.16).
      - Row thd_mismatch: 0.41% to 0.52% over 6 samples (thd).
    * - R18
      - A diode clamp's current changes by a factor of 400 to 2000 over the

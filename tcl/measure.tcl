@@ -6,7 +6,7 @@ package require Tcl 8.6
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export read_table column resample tone thd crossings frequency \
+    namespace export read_text read_table column resample tone thd crossings frequency \
         count_cycles period_amplitudes startup_periods gain_db worst drift emit
 
     variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -95,11 +95,11 @@ proc measure::CheckRows {t t0 t1 minimum} {
 # Tables
 # ----------------------------------------------------------------------------
 
-proc measure::read_table {path} {
-    variable number_pattern
-
-    if {[catch {open $path r} chan]} {
-        error "cannot read $path: $chan"
+# Returns the whole text of a file, and fails on a file that can't be read
+# or holds only white space.
+proc measure::read_text {path} {
+    if {![file isfile $path] || [catch {open $path r} chan]} {
+        error "cannot read $path"
     }
     try {
         set text [read $chan]
@@ -109,6 +109,13 @@ proc measure::read_table {path} {
     if {[string trim $text] eq ""} {
         error "$path: file is empty"
     }
+    return $text
+}
+
+proc measure::read_table {path} {
+    variable number_pattern
+
+    set text [read_text $path]
 
     # header
     set lines [split [string trimright $text] \n]

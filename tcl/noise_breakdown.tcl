@@ -57,25 +57,10 @@ stderr, nothing goes to stdout, and the exit status is 1.}
 # Reading
 # ----------------------------------------------------------------------------
 
-proc noise_breakdown::ReadText {path} {
-    if {![file isfile $path] || [catch {open $path r} channel]} {
-        error "cannot read $path"
-    }
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
-    if {[string trim $text] eq ""} {
-        error "$path: file is empty"
-    }
-    return $text
-}
-
 # Returns a dict of every vector of a one-point ascii raw file, each with
 # the list of its values.
 proc noise_breakdown::read_raw {path} {
-    set lines [split [ReadText $path] \n]
+    set lines [split [measure::read_text $path] \n]
     set header [dict create]
     set index 0
     set count [llength $lines]
@@ -173,7 +158,7 @@ proc noise_breakdown::Square {vectors name} {
 # Returns the devices of one subcircuit as a dict name -> {model nets}.
 # Parasitic capacitors are left out, because they make no noise.
 proc noise_breakdown::read_subcircuit {path cell} {
-    set text [string tolower [ReadText $path]]
+    set text [string tolower [measure::read_text $path]]
 
     # Continuation lines are joined to the line they continue.
     set cards {}

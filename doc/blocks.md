@@ -154,7 +154,7 @@ The supply current includes the 20 nA drawn out of ibias. At 300 mV the input re
 
 ### 4.1 Function
 
-Output b sinks Iset = Iu (64 + code) and output a sinks 4/3 of that, where Iu = iu/64 is 0.625 nA. The reference diode of 64 units, the always-on bases of 64 units and every bit are thick-oxide nfets 10 um long. On output b and in the diode each unit is 4 um wide, and every device of output a is 4/3 as wide as its twin on output b, so that DDTA A runs at 4/3 of the Iset of DDTA B. Bit k is one device with 2^k fingers. Each bit is switched in its source by a thick-oxide nfet, and the diode and the bases carry always-on copies of those switches, so the switch drop cancels. The unit is thick-oxide because a thin-oxide nfet long enough to match leaks more than the unit current at ff_hot. The outputs sink from the iset pfet diodes of the DDTAs, 0.25 V to 0.45 V below vdd.
+Output b sinks Iset = Iu (64 + code) and output a sinks 4/3 of that, where Iu = iu/64 is 0.625 nA. The reference diode of 64 units, the always-on bases of 64 units and every bit are thick-oxide nfets 10 um long. Every finger is 1.4 um wide. Each unit of output b and of the diode has three fingers, and each unit of output a four, so that DDTA A runs at 4/3 of the Iset of DDTA B. Bit k is one device with 2^k fingers. Each bit is switched in its source by a thick-oxide nfet, and the diode and the bases carry always-on copies of those switches, so the switch drop cancels. The unit is thick-oxide because a thin-oxide nfet long enough to match leaks more than the unit current at ff_hot. The outputs sink from the iset pfet diodes of the DDTAs, 0.25 V to 0.45 V below vdd.
 
 ### 4.2 Ports
 
@@ -169,21 +169,21 @@ The ports are listed below in order.
 
 ### 4.3 Performance
 
-The figures below were measured with char/dac_tb.sp through char/run_block.sh, in the run folders build/char/dac_tb/tt, ss_cold and ff_hot_low from `make blocks` and build/char/dac_tb/ff_hot from `char/run_block.sh dac_tb ff_hot`. iu is a fixed 40 nA, the bits are driven by kit buffers, seta feeds a copy of the DDTA iset diode (12 um by 16 um), and setb is held at vdd - 0.45 V. Currents are also given in units of Iu, against 4/3 (64 + code) on output a and 64 + code on output b. The DNL of the MSB step is (I(32) - I(31)) / LSB - 1 with LSB = (I(63) - I(0)) / 63.
+The figures below were measured with char/dac_tb.sp through char/run_block.sh on 2026-12-24, with the cell of this release, in the run folders build/char/dac_tb/tt, ss_cold and ff_hot_low from `make blocks` and build/char/dac_tb/ff_hot from `char/run_block.sh dac_tb ff_hot`. iu is a fixed 40 nA, the bits are driven by kit buffers, seta feeds a copy of the DDTA iset diode (12 um by 16 um), and setb is held at vdd - 0.45 V. Currents are also given in units of Iu, against 4/3 (64 + code) on output a and 64 + code on output b. The DNL of the MSB step is (I(32) - I(31)) / LSB - 1 with LSB = (I(63) - I(0)) / 63.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
-| seta, code 0 | 54.58 nA (87.33) | 54.61 nA (87.37) | 54.96 nA (87.93) | 54.92 nA (87.87) |
-| seta, code 26 | 76.75 nA (122.79) | 76.78 nA (122.85) | 76.90 nA (123.04) | 76.85 nA (122.96) |
-| seta, code 63 | 108.28 nA (173.25) | 108.33 nA (173.33) | 108.13 nA (173.00) | 108.05 nA (172.89) |
-| setb, code 0 | 39.96 nA (63.93) | 39.90 nA (63.83) | 40.35 nA (64.56) | 40.31 nA (64.50) |
-| setb, code 26 | 56.19 nA (89.90) | 56.10 nA (89.76) | 56.46 nA (90.34) | 56.41 nA (90.25) |
-| setb, code 63 | 79.28 nA (126.85) | 79.17 nA (126.67) | 79.39 nA (127.03) | 79.31 nA (126.90) |
-| seta / setb, code 26 | 1.366 | 1.369 | 1.362 | 1.362 |
-| DNL of the MSB step, seta / setb | 1.3e-4 / 6e-7 LSB | 1.3e-4 / 1e-7 LSB | 1.4e-4 / 6e-6 LSB | 1.4e-4 / 6e-6 LSB |
-| vdd - seta, code 0 / code 63 | 0.336 / 0.366 V | 0.401 / 0.428 V | 0.255 / 0.288 V | 0.255 / 0.288 V |
+| seta, code 0 | 53.32 nA (85.32) | 53.22 nA (85.14) | 53.95 nA (86.32) | 53.91 nA (86.26) |
+| seta, code 26 | 74.97 nA (119.96) | 74.82 nA (119.72) | 75.42 nA (120.67) | 75.37 nA (120.59) |
+| seta, code 63 | 105.78 nA (169.25) | 105.57 nA (168.91) | 105.98 nA (169.56) | 105.90 nA (169.44) |
+| setb, code 0 | 39.95 nA (63.92) | 39.89 nA (63.82) | 40.40 nA (64.65) | 40.36 nA (64.58) |
+| setb, code 26 | 56.18 nA (89.89) | 56.09 nA (89.75) | 56.49 nA (90.39) | 56.44 nA (90.30) |
+| setb, code 63 | 79.27 nA (126.84) | 79.15 nA (126.65) | 79.39 nA (127.02) | 79.31 nA (126.90) |
+| seta / setb, code 26 | 1.3345 | 1.3339 | 1.3350 | 1.3355 |
+| DNL of the MSB step, seta / setb | 6e-6 / 1e-7 LSB | 6e-6 / 6e-8 LSB | 5e-6 / 1e-6 LSB | 5e-6 / 2e-6 LSB |
+| vdd - seta, code 0 / code 63 | 0.335 / 0.365 V | 0.400 / 0.427 V | 0.255 / 0.287 V | 0.255 / 0.287 V |
 
-Output b follows its units within 0.9% at every corner, with setb at vdd - 0.45 V. Output a runs 2.1% to 2.7% above 4/3 of output b (section 6.2). Without mismatch the DNL is set by the switch drops and output conductance alone and is negligible. Under mismatch the unit sigma of 3.0% (DAC bit mismatch, section 3) gives a DNL of about 0.24 LSB (one sigma) at the MSB step of output b, where 63 units change sides.
+Output b follows its units within 0.9% at every corner, with setb at vdd - 0.45 V. Output a runs within 0.17% of 4/3 of output b at every corner (section 6.2). Without mismatch the DNL is set by the switch drops and output conductance alone and is negligible. Under mismatch the unit sigma of 3.0% (DAC bit mismatch, section 3) gives a DNL of about 0.24 LSB (one sigma) at the MSB step of output b, where 63 units change sides.
 
 ## 5 Testbenches
 
@@ -206,4 +206,4 @@ A second AC run with the probe moved from vcm to vcmf also fell back to a transi
 
 ### 6.2 DAC ratio of output a
 
-Output a sinks 1.366 times output b at tt (dac_tb), where 4/3 was intended. Its fingers are 5.33 um wide against 4 um on output b and in the reference diode, and the thick-oxide nfet does not scale exactly with finger width. A check of single devices at the diode's gate voltage, outside the testbench, gave a ratio of 1.365 for one 5.33 um finger against one 4 um finger at tt, and 1.024 for 16 um of width in three fingers against four. The error is 2.1% to 2.7% over the corners, and it raises the transconductance of DDTA A against DDTA B by the same amount. The fix is open. Each unit of the diode and output b can be drawn as three equal fingers and each unit of output a as four of the same finger, or the finger width of output a can be reduced until the ratio is restored. The cell is unchanged.
+Output a sank 1.366 times output b at tt (dac_tb), where 4/3 was intended. Its fingers were 5.33 um wide against 4 um on output b and in the reference diode, and the thick-oxide nfet does not scale exactly with finger width: a check of single devices at the diode's gate voltage, outside the testbench, gave a ratio of 1.365 for one 5.33 um finger against one 4 um finger at tt. Every unit now has fingers of 1.4 um, four on output a and three on output b and in the diode, and the ratio is 1.3339 to 1.3355 over the four corners (dac_tb, run of this note).
