@@ -9,20 +9,20 @@ This is the second cut. One MI-DDTA is drawn with its input capacitor array and 
 The diagram below shows the blocks of cells/wakeband.spice and the signals between them. In oscillator mode the mode network moves DDA A's input to vcm, and a saturating negative conductance (-G) inside DDTA A, on only in that mode, sits on X1 with the loss, so every damping term of the oscillator is on X1 and the oscillator runs at the filter's own centre. -G compares X1 with a reference that clamp ties to X1 and then holds at X1's DC. No switch touches X1 or X2.
 
 ```
-                 +-------------------------------------- core ---------------------------------------+
-                 |              -G (oscillator mode; reference held at X1's DC by clamp)              |
-                 |               |                                                                    |
-  vin ---------->| mode --> DDTA A --x1--+--> DDTA B --+--lp-------------------------------------------> |--> lp
-                 |  ^  ^     ^  ^        |            +--bp--------------------------------------------> |--> bp
-                 |  |  |     |  +--lp----+------------+          comparator (bp) --comp-----+           |
-                 |  |  |   seta          setb                                               |           |
-  iref <---------| bias (vcm, vcmf, vb, ida, idb, icmp, iu) --> DAC (Iu x (64 + code))      |           |
-                 +--^--^---------------------------------------^----------------------------+-----------+
-                    |  | rst clamp osc kick comp_en            | code[5:0]                  |
-  clk ---------->+--+--+---------------------------------------+----------------------------v--+
-  enable ------->|                  wakeband_cal (SystemVerilog, kit cells)                     |--> ready
-  calibrate ---->|                                                                              |--> code[5:0]
-                 +------------------------------------------------------------------------------+
+                 +--------------------------------------- core ---------------------------------------+
+                 |             -G (oscillator mode only; reference held at X1's DC by clamp)          |
+                 |              |                                                                     |
+  vin ---------->| mode --> DDTA A --x1--+--> DDTA B --+--lp----------------------------------------->|--> lp
+                 |  ^  ^     ^  ^        |            +--bp------------------------------------------>|--> bp
+                 |  |  |     |  +--lp----+------------+        comparator (bp) --comp--+              |
+                 |  |  |   seta          setb                                          |              |
+  iref <---------| bias (vcm, vcmf, vb, ida, idb, icmp, iu) --> DAC (Iu x (64 + code)) |              |
+                 +--^--^----------------------------------------^----------------------+--------------+
+                    |  | rst clamp osc kick comp_en             | code[5:0]            |
+  clk ---------->+--+--+----------------------------------------+----------------------v--------------+
+  enable ------->|                      wakeband_cal (SystemVerilog, kit cells)                       |--> ready
+  calibrate ---->|                                                                                    |--> code[5:0]
+                 +------------------------------------------------------------------------------------+
 ```
 
 The entry sequence of every calibration is: bulk release (rst falls, 32 clk periods after enable), hold of -G's reference (clamp falls, 8 periods later), oscillator mode (osc rises) and a kick on X2. The logic, the osc bench and the channel bench follow the same sequence.
