@@ -244,7 +244,7 @@ section 2.
 2 Run
 =====
 
-The figures above without a folder are from `signoff run
+The failing cases quote the runs of the cut in which they were found, on
+the schematic. The figures of the test or run column are from `signoff run
 signoff/wakeband.toml` on 2026-12-24 (folder build/signoff/wakeband), with
-the DDTA extracted from its layout, except the channel and power figures,
-which are from the runs named in the README's results section.
+the DDTA extracted from its layout and the other cells as schematics.

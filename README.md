@@ -29,7 +29,7 @@ The entry sequence of every calibration is: bulk release (rst falls, 32 clk peri
 
 ## 2 Results
 
-The table below is signoff's spec/table.md from the run `signoff run signoff/wakeband.toml` of 2026-12-24 on the sources of this release (folder build/signoff/wakeband), at the four corners with fixed-seed mismatch samples at tt. The CI run of .ci/run on a clean clone of the same day gave the same table, with SIGNOFF PASS for the DDTA and SIGNOFF OPEN for the channel, in 8 min 35 s of wall time on 8 cores. Every bench simulated the DDTA extracted from its layout. signoff marks a row "on the schematic" because the other cells (DAC, mode network, comparator, bias and the kit cells) are schematics with estimated wire loads. Rows marked not measured belong to the model bench, the logic bench and the logic's flow, which are not built yet. They, and every other open item, stand in signoff/pending with their reasons, so the sign-off verdict is SIGNOFF OPEN and not SIGNOFF PASS.
+The table below is signoff's spec/table.md from the run `signoff run signoff/wakeband.toml` of 2026-12-24 on the sources of this release (folder build/signoff/wakeband), at the four corners with fixed-seed mismatch samples at tt. The CI run of .ci/run on a clean clone of the same day gave the same table, with SIGNOFF PASS for the DDTA and SIGNOFF OPEN for the channel, in 8 min 35 s of wall time on 8 cores (commit 2eee11d). Every bench simulated the DDTA extracted from its layout. signoff marks a row "on the schematic" because the other cells (DAC, mode network, comparator, bias and the kit cells) are schematics with estimated wire loads. Rows marked not measured belong to the model bench, the logic bench and the logic's flow, which are not built yet. They, and every other open item, stand in signoff/pending with their reasons, so the sign-off verdict is SIGNOFF OPEN and not SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The table below is signoff's spec/table.md from the run `signoff run signoff/wak
 
 Two design targets of the architecture are missed while their rows are met: the noise target of 120 uV at ff_hot (124 uV) and ff_hot_low (136 uV), and the power target of 1.7 uW (1.873 uW at tt). Both stand in signoff/pending. The DDTA alone is signed off by `signoff run signoff/ddta.toml` (DRC, LVS, extraction and its stability row), with SIGNOFF PASS in the run of the same day; see the drawn DDTA note.
 
-The channel bench at typical reaches ready 39.0 ms after enable with code 27, passes the 2 kHz burst at +0.34 dB, and puts the centre at 1978 Hz at that code. The plot below is from `make channel`, the same bench at typical.
+In the same run the channel bench at typical, with the extracted DDTA, reaches ready 39.0 ms after enable with code 27, passes the 2 kHz burst at +0.34 dB, and puts the centre at 1978 Hz at that code. The plot below is from `make channel` of 2026-12-24, the same bench at typical with the extracted DDTA.
 
 ![Calibration and burst at typical](doc/channel_burst.png)
 

@@ -126,7 +126,7 @@ Two faults of the bench were met on the way. With lr tied by the operating-point
 
 ### 2.16 THD under mismatch
 
-In the first cut tt mismatch sample 3 gave 1.58% THD against 0.46% nominal (thd, six samples at tt). The first cut's thd deck was rerun from a scratch checkout of the first cut, with the DC point and ngspice's Fourier analysis of each DDTA node added (not kept). In sample 3 X1 sat 27 mV above vcm, lp 37 mV and bp 34 mV, while DDA A's output wa stayed within 6 mV of the input. The second harmonic of X1 was 6 times the nominal one (1.46 mV against 0.24 mV), bp carried it (1.42 mV), and wa's distortion stayed at 0.03%. At DC each integrator's TA must see no net input, so X1's DC is TA B's input offset over its plate weight, and lp's is TA A's over its weight. With the first cut's weights of about 0.45 and its small mirrors these offsets reached about 30 mV, and X1 swung 92 mV about a point 27 mV off centre, into the asymmetric part of TA A's output stage. The cause is thus the TAs' offsets as multiplied by their small weights, not a single device.
+In the first cut tt mismatch sample 3 gave 1.58% THD against 0.46% nominal (thd, six samples at tt). The first cut's thd deck was rerun on its schematic from a scratch checkout of the first cut, with the DC point and ngspice's Fourier analysis of each DDTA node added (not kept). In sample 3 X1 sat 27 mV above vcm, lp 37 mV and bp 34 mV, while DDA A's output wa stayed within 6 mV of the input. The second harmonic of X1 was 6 times the nominal one (1.46 mV against 0.24 mV), bp carried it (1.42 mV), and wa's distortion stayed at 0.03%. At DC each integrator's TA must see no net input, so X1's DC is TA B's input offset over its plate weight, and lp's is TA A's over its weight. With the first cut's weights of about 0.45 and its small mirrors these offsets reached about 30 mV, and X1 swung 92 mV about a point 27 mV off centre, into the asymmetric part of TA A's output stage. The cause is thus the TAs' offsets as multiplied by their small weights, not a single device.
 
 The second cut raised TA B's weight on X1 to 0.90 and TA A's on lp to 0.60, doubled the W/L of the TA inputs and gave the mirrors ten times the area (section 2.12 and 2.10). In the same six samples X1 now sits within 3.8 mV of the input's DC, lp within 7.6 mV and bp within 4.6 mV, and THD is 0.41% to 0.52% (thd, six samples at tt, extracted DDTA, sign-off run of the README).
 
@@ -144,12 +144,16 @@ The noise and power benches named schematic devices (xcore.xddtaa.xtin1 and the 
 
 ### 3.4 Power bench operating point
 
-With the reference lr held by its pseudo-resistor alone while clamp is low, the power bench's operating point failed at tt ("Transient op failed, timestep too small", sign-off run before this note). The bench starts in the ready state, where clamp is low. The deck now ties lr to vcm with a 1 TH inductor at DC, as benches/bulk_hold.inc does for the other filter-mode benches, and the run gave 1.873 uW (power, tt).
+With the reference lr held by its pseudo-resistor alone while clamp is low, the power bench's operating point failed at tt ("Transient op failed, timestep too small", sign-off run before this note). The bench starts in the ready state, where clamp is low. The deck now ties lr to vcm with a 1 TH inductor at DC, as benches/bulk_hold.inc does for the other filter-mode benches, and the run gave 1.873 uW (power, tt, extracted DDTA).
 
 ### 3.5 Channel bench at ss_cold
 
-After the loads of the negative conductance were enlarged, the channel bench stopped at ss_cold with "timestep too small" at 1.345 ms, just after osc rose (sign-off run before this note). Every node voltage was saved up to that moment: after osc rose, the tail's gate line rose slowly, and its gate-drain capacitance lifted the pair's source node lsrc, left floating by its pull-up, to 0.717 V, 67 mV above the supply, before the tail conducted. lsrc then fell by 0.36 V within 5 us as the tail turned on, and the trapezoidal steps rang on it. A forward bias of 67 mV on the junctions of that node draws no current of note, so the circuit was left as it is. The same deck with gear steps or with trapezoidal steps damped by xmu = 0.4 ran through; a charge tolerance of 1e-12 C did not. The deck keeps trapezoidal steps with xmu = 0.4, and the bench met channel and channel_centre at the four corners in 5 min 7 s of wall time on 4 cores (18 min 15 s of CPU).
+After the loads of the negative conductance were enlarged, the channel bench stopped at ss_cold with "timestep too small" at 1.345 ms, just after osc rose (sign-off run before this note, extracted DDTA). Every node voltage was saved up to that moment: after osc rose, the tail's gate line rose slowly, and its gate-drain capacitance lifted the pair's source node lsrc, left floating by its pull-up, to 0.717 V, 67 mV above the supply, before the tail conducted. lsrc then fell by 0.36 V within 5 us as the tail turned on, and the trapezoidal steps rang on it. A forward bias of 67 mV on the junctions of that node draws no current of note, so the circuit was left as it is. The same deck with gear steps or with trapezoidal steps damped by xmu = 0.4 ran through; a charge tolerance of 1e-12 C did not. The deck keeps trapezoidal steps with xmu = 0.4, and the bench met channel and channel_centre at the four corners in 5 min 7 s of wall time on 4 cores (18 min 15 s of CPU).
 
 ### 3.3 Mode bench at the cold crossing
 
 At ss_cold with 0.75 V the mode bench stopped with "argument out of range for divide", because the current step of an off port was exactly zero. Off currents there are of the order of the solver's round-off, a few 1e-16 A. The bench floors each off step at 1 fA, so a port above 2e13 Ohm reads as that bound (crossing corners, mode bench rerun at ss_cold_high).
+
+### 3.6 Channel plot of an empty window
+
+The first `make channel` of the extracted DDTA drew its burst panel flat at 0 V (doc/channel_burst.png). tools/plot_channel.gp still took the window 12 ms after ready and the run's end 22 ms after it, from the first cut's channel bench, while the bench now stops 10.6 ms after ready and the table runs on as zeros. The script now stops the top panel 10.6 ms after ready and draws the burst from 1 ms after ready, inside the bench's burst window of 0.5 ms to 3.5 ms.
