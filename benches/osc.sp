@@ -7,9 +7,9 @@ Oscillator start-up, amplitude and offset at the trimmed code
 .param t_en   = 50u
 .param osc_on = 1
 
-* Design value of the oscillator-to-filter offset, the middle of this bench's
-* spread on the extracted DDTA over the four corners and their samples
-.csparam offset_design_pct = -3.15
+* Design value of the oscillator-to-filter offset, offset_design_pct, which
+* make logic writes beside the count targets
+.include $ROOT/build/logic/target.inc
 
 .include $ROOT/cells/core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

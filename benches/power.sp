@@ -87,10 +87,8 @@ xload    readyb   ready    vdd_tb vss sg13g2_inv_1
 
 * The reference lr of each negative conductance is held only by its
 * pseudo-resistor while clamp is low, which ngspice cannot resolve at the
-* operating point. A 1 TH inductor ties it to vcm at DC, as in the other
-* filter-mode benches, and lets it go in the transient.
-lhold10  xcore.xddtaa.lr  xcore.vcm  1e12
-lhold11  xcore.xddtab.lr  xcore.vcm  1e12
+* operating point, so the floating nodes take the filter benches' hold.
+.include $ROOT/benches/bulk_hold.inc
 
 .control
 set num_threads = 1

@@ -4,12 +4,11 @@
 
 KLAYOUT       ?= klayout
 PYTHON        ?= $(or $(PYTHON_EXE),python3)
-TCLSH         ?= tclsh
 LAYOUT_BUILD  := $(BUILD)/layout
 LAYOUT_GDS    := $(LAYOUT_BUILD)/ddta.gds
 LAYOUT_KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
 
-.PHONY: layout layout-check layout-picture test-layout
+.PHONY: layout layout-check layout-picture
 
 layout: $(LAYOUT_GDS)
 

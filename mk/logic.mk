@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 # Oscillator-to-filter frequency offset in percent, the middle of the osc
-# bench's spread on the extracted DDTA. The targets centre the residual DAC step (about 1/90
+# bench's spread on the extracted DDTA, and that bench's design value through
+# target.inc. The targets centre the residual DAC step (about 1/90
 # at the typical code) on the filter, so the counts are taken at
 # f_t = 2000 Hz * (1 + offset) * (1 + 1/180). A count of N periods reads the
 # whole or the next whole number of clk cycles with equal chance, so a bit
@@ -68,6 +69,7 @@ test: test-logic
 $(LOGIC_BUILD)/target.inc: FORCE
 	@mkdir -p $(@D)
 	@printf '%s\n' "* OSC_OFFSET_PCT = $(OSC_OFFSET_PCT)" \
+	    ".csparam offset_design_pct = $(OSC_OFFSET_PCT)" \
 	    ".param cal_target      = $(CAL_TARGET)" \
 	    ".param cal_target_fine = $(CAL_TARGET_FINE)" > $@.new
 	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi

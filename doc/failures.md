@@ -144,7 +144,7 @@ The noise and power benches named schematic devices (xcore.xddtaa.xtin1 and the 
 
 ### 3.4 Power bench operating point
 
-With the reference lr held by its pseudo-resistor alone while clamp is low, the power bench's operating point failed at tt ("Transient op failed, timestep too small", sign-off run before this note). The bench starts in the ready state, where clamp is low. The deck now ties lr to vcm with a 1 TH inductor at DC, as benches/bulk_hold.inc does for the other filter-mode benches, and the run gave 1.873 uW (power, tt, extracted DDTA).
+With the reference lr held by its pseudo-resistor alone while clamp is low, the power bench's operating point failed at tt ("Transient op failed, timestep too small", sign-off run before this note). The bench starts in the ready state, where clamp is low. The deck now includes benches/bulk_hold.inc, which ties lr to vcm with a 1 TH inductor at DC as in the other filter-mode benches, and the run gave 1.873 uW (power, tt, extracted DDTA).
 
 ### 3.5 Channel bench at ss_cold
 
