@@ -137,7 +137,7 @@ The largest drift, -1.19% at the slow corner, lies inside the ±1.3% that the er
 
 ## 8 Oscillator
 
-benches/osc.sp trims the code and takes the AC centre, then runs the entry sequence from zero into oscillator mode with the kick, and runs 30 periods after the kick. It reads the oscillator's frequency over the last ten whole periods and prints the offset from the AC centre and its error from the design value of -3.15%. Swings are taken about each node's own mean over the last 6 ms. The amplitude of X1, lp and bp is printed beside the compliance of each output, and compliance_margin_mv is the least distance of any swing from its compliance. The post step reads the start-up in periods from enable to 90% of the final amplitude of bp.
+benches/osc.sp trims the code and takes the AC centre, then runs the entry sequence from zero into oscillator mode with the kick, and runs 30 periods after the kick. It reads the oscillator's frequency over the last ten whole periods and prints the offset from the AC centre and its error from the design value of -3.15%, which it reads from build/logic/target.inc, where make logic writes OSC_OFFSET_PCT beside the count targets. Swings are taken about each node's own mean over the last 6 ms. The amplitude of X1, lp and bp is printed beside the compliance of each output, and compliance_margin_mv is the least distance of any swing from its compliance. The post step reads the start-up in periods from enable to 90% of the final amplitude of bp.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|

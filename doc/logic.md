@@ -103,7 +103,7 @@ TARGET      = round(8 * 32768 / f_t - 1/2)
 TARGET_FINE = round(16 * 32768 / f_t - 1/2)
 ```
 
-The factor 1 + 1/180 is half the DAC step at the typical code, so the code found, whose frequency lies in [f_t / (1 + s), f_t) for a DAC step s, is centred on the filter. At OSC_OFFSET_PCT = -3.15 f_t is 1947.8 Hz, TARGET is 134 and TARGET_FINE is 269. One count of the 16-period count is 0.37% of frequency. mk/logic.mk writes the targets to build/logic/target.inc for the decks, and a value that is not a number stops make.
+The factor 1 + 1/180 is half the DAC step at the typical code, so the code found, whose frequency lies in [f_t / (1 + s), f_t) for a DAC step s, is centred on the filter. At OSC_OFFSET_PCT = -3.15 f_t is 1947.8 Hz, TARGET is 134 and TARGET_FINE is 269. One count of the 16-period count is 0.37% of frequency. mk/logic.mk writes the targets to build/logic/target.inc for the decks, with the offset itself as offset_design_pct for the osc bench, and a value that is not a number stops make.
 
 A count over x clk periods reads floor(x) or floor(x) + 1 depending on the phase of the window. A bit is therefore cleared at every phase for x ≤ TARGET and kept at every phase for x ≥ TARGET + 1, and between these the phase decides. The threshold cases put x a tenth of a count outside each bound at the trial code of bit 2 (8 periods) and of bit 0 (16 periods). The results are listed below (Icarus, RTL and netlist alike).
 
