@@ -27,6 +27,21 @@ xndiode   nb    nb    vss   vss   sg13_hv_nmos w=10u  l=2.5u ng=2 ; two 5 nA uni
 xnboff    nb    enb   vss   vss   sg13_hv_nmos w=1u   l=0.45u
 
 * ----------------------------------------------------------------------------
+* Held reference
+* ----------------------------------------------------------------------------
+* The pair compares inp with ref, which follows inp while the comparator is
+* off and is held at inp's DC from the moment it turns on, with a
+* pseudo-resistor to inp as the DDTA holds its lr. Against inn (vcm) the
+* oscillation on bp, 16 mV peak at ss_cold, sat up to 8 mV off centre under
+* mismatch and never crossed the hysteresis. Tracking through the off state
+* leaves ref driven in filter mode, so no node of the comparator floats
+* there.
+xsref     ref   enb   inp   vss   sg13_lv_nmos w=0.5u l=0.5u  ; as the DDTA's lr switch
+xrref1    ref   ref   inp   inp   sg13_hv_pmos w=0.5u l=4u    ; 1 Hz with xcref at ff_hot
+xrref2    inp   inp   ref   ref   sg13_hv_pmos w=0.5u l=4u
+xcref     ref   inn   cap_cmim w=26u l=26u                    ; 1 pF, to vcm so that ref moves with it
+
+* ----------------------------------------------------------------------------
 * Input stage with hysteresis
 * ----------------------------------------------------------------------------
 * Cross-coupled loads 4/3 of the diodes trip where the pair currents differ
@@ -36,7 +51,7 @@ xnboff    nb    enb   vss   vss   sg13_hv_nmos w=1u   l=0.45u
 * tail still at 4.7 UT at ss_cold.
 xtail     ct    nb    vss   vss   sg13_hv_nmos w=25u  l=2.5u ng=5 ; five units, 25 nA
 xinp      x1    inp   ct    vss   sg13_lv_nmos w=2u   l=5u    ; VGS 0.21 V at ss_cold
-xinn      x2    inn   ct    vss   sg13_lv_nmos w=2u   l=5u
+xinn      x2    ref   ct    vss   sg13_lv_nmos w=2u   l=5u
 xld1      x1    x1    vdd   vdd   sg13_lv_pmos w=1.5u l=2u ng=3 ; three units
 xld2      x2    x2    vdd   vdd   sg13_lv_pmos w=1.5u l=2u ng=3
 xcc1      x1    x2    vdd   vdd   sg13_lv_pmos w=2u   l=2u ng=4 ; four units
@@ -74,6 +89,7 @@ xoutn     out   y     vss   vss   sg13_hv_nmos w=1u   l=0.45u
 * ----------------------------------------------------------------------------
 cwinp     inp   vss   10f
 cwinn     inn   vss   10f
+cwref     ref   vss   5f
 cwibias   ibias vss   20f
 cwen      en    vss   5f
 cwenb     enb   vss   5f

@@ -23,16 +23,19 @@ isink     vdd   nsink {20n * (tcelsius + 273.15) / 300.15}
 xsinkd    nsink nsink vss   vss   sg13_hv_nmos w=40u l=2.5u ng=4
 xsinko    ibias nsink vss   vss   sg13_hv_nmos w=40u l=2.5u ng=4
 csink     nsink vss   50f
-ven       cen   0     dc {vsupply} pwl(0 0 20u 0 21u {vsupply})
+ven       cen   0     dc 0 pwl(0 0 20u 0 21u {vsupply})
 xbufen    en    cen   vdd   vss   sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
 * inp is vcm plus a triangle and a sine, each switched in by the run below,
-* through the 100 kOhm of a follower output. inn sits at vcm.
+* through the 100 kOhm of a follower output. inn sits at vcm. The reference
+* follows inp while the comparator is off, so the operating point is taken
+* with enable low, and every input starts after enable. The triangle starts
+* from 30 mV below vcm so that the latch starts low.
 vcm       cm    0     {vsupply / 2}
-vtri      tri   cm    dc 0 pwl(0 -30m 1m 30m 2m -30m)
+vtri      tri   cm    dc 0 pwl(0 0 25u 0 60u -30m 1m 30m 2m -30m)
 vsine     sig   tri   dc 0 sin(0 0 1.4k 0 0 -90)
 rinp      sig   inp   100k
 rinn      cm    inn   100k
@@ -68,26 +71,26 @@ echo "result supply_on_low = $&supply_low"
 * ----------------------------------------------------------------------------
 * Smallest, slowest input: 50 mV at 1.4 kHz
 * ----------------------------------------------------------------------------
-let high = v(vdd)[0]
-alter @ven[pwl] = [ 0 $&high 1 $&high ]
+* The sine starts at vcm 30 us in, after enable, so the latch starts in
+* either state. Edges are read from the first whole half period on.
 alter @vtri[pwl] = [ 0 0 1 0 ]
-alter @vsine[sin] = [ 0 50m 1.4k 0 0 -90 ]
+alter @vsine[sin] = [ 0 50m 1.4k 30u 0 0 ]
 tran 1u 1.5m 0 1u
 let half = v(vdd)[0] / 2
 let up_level = tran1.trip_up
 let down_level = tran1.trip_down
 let low10 = v(vdd)[0] * 0.1
 let high90 = v(vdd)[0] * 0.9
-meas tran cross_up when v(inp)=up_level rise=1
-meas tran edge_up when v(out)=half rise=1
-meas tran cross_down when v(inp)=down_level fall=1
-meas tran edge_down when v(out)=half fall=1
-meas tran out_high max v(out) from=0.2m to=0.5m
-meas tran out_low min v(out) from=0.6m to=0.9m
-meas tran rise_start when v(out)=low10 rise=1
-meas tran rise_end when v(out)=high90 rise=1
-meas tran fall_start when v(out)=high90 fall=1
-meas tran fall_end when v(out)=low10 fall=1
+meas tran cross_up when v(inp)=up_level rise=1 td=0.5m
+meas tran edge_up when v(out)=half rise=1 td=0.5m
+meas tran cross_down when v(inp)=down_level fall=1 td=0.2m
+meas tran edge_down when v(out)=half fall=1 td=0.2m
+meas tran out_high max v(out) from=0.1m to=0.35m
+meas tran out_low min v(out) from=0.45m to=0.7m
+meas tran rise_start when v(out)=low10 rise=1 td=0.5m
+meas tran rise_end when v(out)=high90 rise=1 td=0.5m
+meas tran fall_start when v(out)=high90 fall=1 td=0.2m
+meas tran fall_end when v(out)=low10 fall=1 td=0.2m
 let delay_rise = edge_up - cross_up
 let delay_fall = edge_down - cross_down
 let rise_time = rise_end - rise_start
@@ -103,13 +106,14 @@ echo "result fall_time = $&fall_time"
 * ----------------------------------------------------------------------------
 * Largest input: 300 mV at 2.5 kHz
 * ----------------------------------------------------------------------------
-alter @vsine[sin] = [ 0 300m 2.5k 0 0 -90 ]
-tran 1u 0.8m 0 1u
+* Saved from 0.1 ms, two whole periods, as above
+alter @vsine[sin] = [ 0 300m 2.5k 30u 0 0 ]
+tran 1u 0.93m 0.1m 1u
 let half = v(vdd)[0] / 2
 let up_level = tran1.trip_up
 let down_level = tran1.trip_down
-meas tran cross_up when v(inp)=up_level rise=1
-meas tran edge_up when v(out)=half rise=1
+meas tran cross_up when v(inp)=up_level rise=1 td=0.3m
+meas tran edge_up when v(out)=half rise=1 td=0.3m
 meas tran cross_down when v(inp)=down_level fall=1
 meas tran edge_down when v(out)=half fall=1
 let delay_rise = edge_up - cross_up

@@ -95,7 +95,9 @@ The last output to settle is vcm at every corner, because at enable it charges v
 
 ### 3.1 Function
 
-The comparator is a thin-oxide nfet pair with pfet loads that are cross-coupled at 4/3 of the diodes. The latch trips where the pair currents differ by that ratio, about 6 mV. Copies of both load currents meet at the second-stage node, which swings rail to rail, and a thick-oxide inverter drives out. out is high when inp is above inn.
+The comparator is a thin-oxide nfet pair with pfet loads that are cross-coupled at 4/3 of the diodes. The latch trips where the pair currents differ by that ratio, about 6 mV. Copies of both load currents meet at the second-stage node, which swings rail to rail, and a thick-oxide inverter drives out. out is high when inp is above the reference.
+
+The pair does not compare inp with inn directly. Its second gate sits on a reference node ref that an nfet switch ties to inp while the comparator is off. When en rises the switch opens, and a 1 pF plate to inn and a pseudo-resistor to inp hold ref at inp's DC, as the DDTA holds its lr. The comparator therefore sees the oscillation on bp about bp's own mean. Against vcm, bp's DC offset of up to 8 mV under mismatch, against an oscillation of 16 mV peak at ss_cold, stopped the comparator at ss_cold in one mismatch sample (Design failures, section 4.2). Because ref follows inp whenever the comparator is off, no node of the comparator floats in filter mode.
 
 The 20 nA drawn out of ibias passes a pfet diode of 2 um by 8 um. A half-size copy feeds a thick-oxide nfet diode, whose copies set the 25 nA tail and the second-stage sink. The bias block keeps sinking from ibias while the comparator is off, so the diode and its copy are cut at their sources by thick-oxide pfets of equal current density, whose 1 mV drop cancels. When en is low, ibias and the nfet gate line are pulled to vss, both latch nodes and the second-stage node are pulled to vdd, and out is driven low.
 
@@ -108,7 +110,7 @@ The ports are listed below in order.
 | Port | Direction | Description |
 |---|---|---|
 | inp | input | band-pass output, 50 mV to 300 mV around vcm, 1.4 kHz to 2.5 kHz |
-| inn | input | vcm |
+| inn | input | vcm, the bottom plate of the reference |
 | en | input | logic level, low turns the comparator off with out low |
 | out | output | rail-to-rail logic level, drives one kit cell input |
 | ibias | input | pfet diode from vdd, 20 nA drawn out by the bias block |
@@ -124,6 +126,9 @@ Devices are listed below with their sizes in um and the reason for each.
 | xswd, xswf | sg13_hv_pmos | 10 / 0.4 and 5 / 0.4 | source switches at equal density, 1 mV drop at ss_cold |
 | xndiode, xtail | sg13_hv_nmos | 10 / 2.5, 2 and 25 / 2.5, 5 | 5 nA units, VGS 0.5 V at ss_cold, 25 nA tail |
 | xinp, xinn | sg13_lv_nmos | 2 / 5 | VGS 0.21 V at ss_cold, VDS above 4 UT at ff_hot |
+| xsref | sg13_lv_nmos | 0.5 / 0.5 | reference switch, as the DDTA's lr switch |
+| xrref1, xrref2 | sg13_hv_pmos | 0.5 / 4 | pseudo-resistor, 1 Hz with xcref at ff_hot |
+| xcref | cap_cmim | 26 / 26 | 1 pF hold of the reference, to inn so that ref moves with vcm |
 | xld1, xld2 | sg13_lv_pmos | 1.5 / 2, 3 | diode loads, three units |
 | xcc1, xcc2 | sg13_lv_pmos | 2 / 2, 4 | cross-coupled, four units, sets the hysteresis |
 | xcx1, xcx2 | cap_cmim | 11.5 / 11.5 | 200 fF on each latch node, slows it for the step control (Design failures, section 1.2) |
@@ -133,22 +138,21 @@ Devices are listed below with their sizes in um and the reason for each.
 
 ### 3.4 Performance
 
-The figures below were measured with char/comparator_tb.sp through char/run_block.sh, in the run folders build/char/comparator_tb/tt, ss_cold and ff_hot_low from `make blocks` and build/char/comparator_tb/ff_hot from `char/run_block.sh comparator_tb ff_hot`. ibias is sunk by a copy of the bias block's thick-oxide mirror, en is driven by a kit buffer, inp and inn are fed through 100 kOhm, and out is loaded by sg13g2_buf_1. The trip points are read on a triangle of 60 mV in 1 ms, which adds at most 0.3 mV of delay to them. Delay is the time from inp crossing its trip point to out crossing vdd/2. The 50 mV sine at 1.4 kHz has the slowest slope of the input range.
+The figures below were measured with char/comparator_tb.sp through char/run_block.sh on 2026-12-25, one run a corner (`char/run_block.sh comparator_tb CORNER`, run folders build/char/comparator_tb/CORNER), with the held reference. ibias is sunk by a copy of the bias block's thick-oxide mirror, en is driven by a kit buffer, inp and inn are fed through 100 kOhm, and out is loaded by sg13g2_buf_1. The operating point is taken with en low, so the reference starts at vcm, and every input starts after en rises. The trip points are read on a triangle of 60 mV in 0.94 ms, which adds at most 0.3 mV of delay to them. Delay is the time from inp crossing its trip point to out crossing vdd/2. The 50 mV sine at 1.4 kHz has the slowest slope of the input range.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
-| Trip point above vcm | +8.42 mV | +8.05 mV | +7.31 mV | +7.04 mV |
-| Trip point below vcm | -8.44 mV | -8.05 mV | -7.33 mV | -7.05 mV |
-| Delay, 50 mV at 1.4 kHz, rise / fall | 14.6 / 14.7 us | 16.5 / 16.4 us | 11.5 / 11.5 us | 10.5 / 10.5 us |
-| Delay, 300 mV at 2.5 kHz, rise / fall | 7.8 / 7.5 us | 9.0 / 8.6 us | 6.0 / 6.0 us | 5.5 / 5.5 us |
+| Trip point above vcm | +7.50 mV | +7.01 mV | +6.34 mV | +5.90 mV |
+| Trip point below vcm | -9.53 mV | -9.24 mV | -8.34 mV | -8.25 mV |
+| Delay, 50 mV at 1.4 kHz, rise / fall | 14.5 / 14.5 us | 16.2 / 16.3 us | 11.6 / 11.1 us | 10.6 / 9.9 us |
+| Delay, 300 mV at 2.5 kHz, rise / fall | 7.6 / 7.5 us | 8.8 / 8.6 us | 4.0 / 5.2 us | -5.9 / 4.6 us |
 | Edges in two periods at 300 mV, up / down | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 |
-| out 10% to 90%, rise / fall | 229 / 214 ns | 203 / 235 ns | 192 / 180 ns | 237 / 219 ns |
-| Overshoot of out above vdd at the rising edge | 1.2 mV | 1.6 mV | 1.3 uV | 1.2 mV |
-| Supply current on, out high / out low | 75.7 / 57.6 nA | 65.6 / 50.2 nA | 90.8 / 69.2 nA | 90.1 / 68.8 nA |
-| Supply current, en low | 14 pA | 1.9 pA | 346 pA | 326 pA |
+| out 10% to 90%, rise / fall | 231 / 220 ns | 204 / 240 ns | 192 / 191 ns | 239 / 224 ns |
+| Supply current on, out high / out low | 75.8 / 57.6 nA | 65.7 / 50.2 nA | 91.0 / 69.2 nA | 90.2 / 68.8 nA |
+| Supply current, en low | 14 pA | 2.0 pA | 348 pA | 327 pA |
 | out with en low | 0.07 uV | 0.15 uV | 0.34 uV | 0.49 uV |
 
-The supply current includes the 20 nA drawn out of ibias. At 300 mV the input reaches within 25 mV of vdd at ss_cold without a false edge. In filter mode comp_en is low, and the power bench (tt) reads 0.01 nA in the comparator's devices on vdd. Mismatch was not simulated. With the kit's mismatch parameter the input pair alone gives an offset of about 1.2 mV (one sigma), which moves both trip points together.
+The supply current includes the 20 nA drawn out of ibias. Both trip points sit about 1 mV lower than with inn on the pair, because the reference switch takes about 0.8 mV of charge off the 1 pF as it opens. At 300 mV the off reference switch conducts on the negative peaks at ff_hot_low, where inp comes within 25 mV of vss, and pulls the reference down, so the rising edge comes 5.9 us before inp reaches the trip point measured on the triangle. No false edge follows, and in the channel the comparator sees bp's oscillation of 16 mV to 27 mV peak, far inside that range. In filter mode comp_en is low. Mismatch was not simulated in this bench. With the kit's mismatch parameter the input pair alone gives an offset of about 1.2 mV (one sigma), which moves both trip points together. The model bench runs the comparator in the whole channel under mismatch at every corner.
 
 ## 4 DAC
 
