@@ -157,3 +157,23 @@ At ss_cold with 0.75 V the mode bench stopped with "argument out of range for di
 ### 3.6 Channel plot of an empty window
 
 The first `make channel` of the extracted DDTA drew its burst panel flat at 0 V (doc/channel_burst.png). tools/plot_channel.gp still took the window 12 ms after ready and the run's end 22 ms after it, from the first cut's channel bench, while the bench now stops 10.6 ms after ready and the table runs on as zeros. The script now stops the top panel 10.6 ms after ready and draws the burst from 1 ms after ready, inside the bench's burst window of 0.5 ms to 3.5 ms.
+
+## 4 Model bench
+
+Each failure met while building the model bench is kept below. Runs are named by bench, corner and run folder. The filter was simulated with the DDTA extracted from its layout and the other cells as schematics.
+
+### 4.1 Centre growing slower than Iset
+
+The first model took the transconductance as k·Iset, with k fitted at the reference code 26. At tt it then put the centre at code 63 2.1% above the transistor filter (agree_pct = 2.125, `signoff sim` model at tt, folder build/signoff/model_try), while the codes near 26 agreed. The input pairs leave weak inversion as Iset grows across the DAC's range, so Gm grows more slowly than Iset. The model now scales each Iset by 2/(1 + sqrt(1 + 4·Iset·inversion)), with the inversion term fitted to the AC centres at codes 8 and 56 (about 9.3e5 per ampere at tt). At tt the worst of codes 0, 32 and 63 and the picked code then agreed within 0.044% (folder build/signoff/model_all3).
+
+### 4.2 Comparator dead under mismatch at ss_cold
+
+In the first runs at every corner with mismatch, sample 1 at ss_cold never toggled comp, so the search ran without a count and the model bench had no offset to measure. bp swung from 301 mV to 334 mV about a mean of 317 mV, while the comparator's reference input sat at vcm, about 325 mV. The oscillation of 16 mV amplitude around a mean 8 mV below the reference did not reach the upper trip. The mean of bp differs from vcm by the offsets of the TAs, which mismatch moves by several millivolts. The comparator now compares bp with a reference held from bp itself: while the comparator is off, an nfet switch joins its reference input to bp, and a 1 pF MIM capacitor to vcm holds that level once the comparator is enabled, with a hv pfet pseudo-resistor from bp keeping the held level on bp's mean. The comparator then trips about the oscillation's own centre, and sample 1 at ss_cold calibrated to 1998.7 Hz (folder build/signoff/model_all3). The section on the comparator in the block notes gives its new trip levels.
+
+### 4.3 Operating point failures with a held reference
+
+Before the tracking switch, the held reference was given its operating point by a 1 TH inductor, as the bulks are in the filter-mode benches (the bulk hold include). Tied to bp it stopped the operating point at tt sample 2 at code 8, and tied to vcm it stopped the operating point at ss_cold (model bench runs before the note). A node held by a capacitor between two driven nodes has no DC path, and an inductor to a node that moves with the code leaves the solver a near-singular loop. The tracking switch gives the node a DC path in every bench, and the bulk hold include returned to its earlier content.
+
+### 4.4 Too few oscillator periods at ff_hot
+
+At ff_hot the block run at code 26 oscillates at about 1.7 kHz, and a window from 12 ms to the end of the 18 ms transient held only nine periods where the bench asks for ten, so the run failed to read the offset. The window now opens at 10 ms, 8.7 ms after the kick, and holds thirteen periods at 1.7 kHz.
