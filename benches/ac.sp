@@ -38,6 +38,10 @@ set peak = $&peak
 set f0 = $&f0
 set q = $&q
 set gain_2k = $&gain_2k
+set wr_singlescale
+set wr_vecnames
+let bp_db = vdb(bp)
+wrdata ac.dat bp_db
 destroy all
 
 * ----------------------------------------------------------------------------

@@ -40,6 +40,11 @@ echo "bp_noise_uv = $&noise_uv"
 * vectors it needs exist only with the points-per-summary argument above.
 set filetype = ascii
 write noise_totals.raw
+
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat onoise_spectrum
 .endc
 
 .end

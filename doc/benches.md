@@ -4,7 +4,7 @@
 
 The filter benches judge the channel in filter mode and in oscillator mode: the DDA follower loop, start-up from a supply ramp, the centre read from the released state, the centre held over temperature and supply, the oscillator, integrated output noise, THD, dynamic range, supply power and the whole self-calibrating channel. Each is a plain ngspice deck under benches/ that instantiates the core (or, for the loop, the DDTA alone) from its cell files, feeds it from {vdd} and prints its figures as lines of the form `name = number`. The sign-off tool supplies the corner's model sections, the temperature, vdd and the leaf cells, with the DDTA extracted from its layout. Tone, THD, gain, start-up and dynamic-range figures are computed from the decks' tables by tcl/post.tcl, and the noise breakdown by tcl/noise_breakdown.tcl.
 
-Every figure in this note comes from the sign-off run `signoff run signoff/wakeband.toml` of 2026-12-24 (folder build/signoff/wakeband), with the DDTA extracted and the other cells as schematics with estimated wire loads, unless another run is named beside it.
+Every figure in this note comes from the sign-off run `signoff run signoff/wakeband.toml` of 2026-12-24 (folder build/signoff/wakeband), with the DDTA extracted and the other cells as schematics with estimated wire loads, unless another run is named beside it. The comparator has since gained its held reference (design failure notes, section 4.2), which moves these figures slightly. The datasheet lists every row from the sign-off run of 2026-12-25 with it.
 
 The benches drive the core as the chip does, through the shared includes below.
 
@@ -62,7 +62,7 @@ The row startup allows 5 ms. At tt the last node in band is vcm, and no node mov
 
 ### 4.1 Function
 
-benches/noise.sp trims the code, then runs `.noise` at bp against the input source from 200 Hz to 20 kHz, 50 points a decade, and prints the integrated output noise as bp_noise_uv. The deck names the sparse solver, because KLU gives wrong noise densities. ngspice's integrated totals per OSDI device do not add up to the output total, so the deck writes every generator's integrated noise to noise_totals.raw, and the post step tcl/noise_breakdown.tcl traces each device of the extracted netlist to its schematic instance and sums the blocks from the generators. It prints each block's total and its flicker share, the source resistor and a rest that holds every device outside the DDTAs.
+benches/noise.sp trims the code, then runs `.noise` at bp against the input source from 200 Hz to 20 kHz, 50 points a decade, and prints the integrated output noise as bp_noise_uv. The deck names the sparse solver, because KLU gives wrong noise densities. ngspice's integrated totals per OSDI device do not add up to the output total, so the deck writes every generator's integrated noise to noise_totals.raw, and the post step tcl/noise_breakdown.tcl traces each device of the extracted netlist to its schematic instance and sums the blocks from the generators. It prints each block's total and its flicker share, the source resistor and a rest that holds every device outside the DDTAs. The deck also writes the output noise density to noise_density.dat, and the ac deck writes the response at the trimmed code to ac.dat, for the datasheet's curves.
 
 ### 4.2 Figures
 
