@@ -31,6 +31,8 @@ TCLSH    ?= tclsh
 LOGIC_BUILD := $(BUILD)/logic
 LOGIC_TESTS := $(BUILD)/logic-tests
 LOGIC_RTL   := rtl/wakeband_cal.sv
+LOGIC_TB    := tests/logic/wakeband_cal_tb.sv tests/logic/osc_model.sv \
+               tests/logic/wakeband_cases.svh
 
 STDCELL         := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_VERILOG := -l $(STDCELL)/verilog/sg13g2_stdcell.v -l $(STDCELL)/verilog/sg13g2_udp.v
@@ -128,21 +130,19 @@ $(LOGIC_BUILD)/wakeband_cal.spice $(LOGIC_BUILD)/wakeband_cal_ready.ic &: \
 # Tests
 # ----------------------------------------------------------------------------
 
-$(LOGIC_TESTS)/wakeband_cal_tb.vvp: $(LOGIC_RTL) tests/logic/wakeband_cal_tb.sv \
-        tests/logic/osc_model.sv $(LOGIC_BUILD)/target.inc
+$(LOGIC_TESTS)/wakeband_cal_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB) $(LOGIC_BUILD)/target.inc
 	@mkdir -p $(@D)
 	@rm -f $@
-	$(LOGIC_IVERILOG) -s wakeband_cal_tb $(addprefix -P wakeband_cal_tb.,$(LOGIC_TARGETS)) \
+	$(LOGIC_IVERILOG) -I tests/logic -s wakeband_cal_tb $(addprefix -P wakeband_cal_tb.,$(LOGIC_TARGETS)) \
 	    -o $@ $(LOGIC_RTL) tests/logic/wakeband_cal_tb.sv tests/logic/osc_model.sv \
 	    > $@.log 2>&1 || { cat $@.log; exit 1; }
 	@grep -v "sorry: ifnone" $@.log || true
 
 # The same testbench around the synthesised netlist, with the kit's cell models
-$(LOGIC_TESTS)/wakeband_cal_gates_tb.vvp: $(LOGIC_BUILD)/wakeband_cal.json \
-        tests/logic/wakeband_cal_tb.sv tests/logic/osc_model.sv
+$(LOGIC_TESTS)/wakeband_cal_gates_tb.vvp: $(LOGIC_BUILD)/wakeband_cal.json $(LOGIC_TB)
 	@mkdir -p $(@D)
 	@rm -f $@
-	$(LOGIC_IVERILOG) -DGATES -s wakeband_cal_tb $(addprefix -P wakeband_cal_tb.,$(LOGIC_TARGETS)) \
+	$(LOGIC_IVERILOG) -I tests/logic -DGATES -s wakeband_cal_tb $(addprefix -P wakeband_cal_tb.,$(LOGIC_TARGETS)) \
 	    -o $@ $(LOGIC_BUILD)/wakeband_cal.v tests/logic/wakeband_cal_tb.sv \
 	    tests/logic/osc_model.sv > $@.log 2>&1 || { cat $@.log; exit 1; }
 	@grep -v "sorry: ifnone" $@.log || true

@@ -1,0 +1,2 @@
+* OSC_OFFSET_PCT = -3.15
+.param cal_target      = 134
