@@ -6,7 +6,7 @@
 package require json
 
 set usage {usage: yosys_to_spice.tcl NETLIST.json TOP CELLS.spice OUT.spice
-       [-preload INSTANCE OUT.ic REGISTER=VALUE ...]}
+       [-loads LOADS.txt] [-preload INSTANCE OUT.ic REGISTER=VALUE ...]}
 
 # Estimated wire load: a fixed part and a part for every pin on the net
 set wire_base_ff 2.0
@@ -19,6 +19,10 @@ set flop_false   {net1 net2}
 
 # Kit cells that hold state, of which only the flop above can be preloaded
 set state_cells  {^sg13g2_(s?df|dl[hl]|s?lgcp|sighold)}
+
+# Flop instance names left by Yosys's own mapping, as in ORFS's netlists
+# (cal_sync[0]$_DFF_PN0_), with the register, its bit and the reset value
+set flop_name    {^([A-Za-z_][A-Za-z0-9_]*)(?:\[(\d+)\])?\$_(?:S?DFFE?|DFFSRE?)_[PN](?:[PN]([01]))?[PN]?_$}
 
 proc fail {message} {
     puts stderr "yosys_to_spice.tcl: $message"
@@ -45,16 +49,26 @@ if {[llength $argv] < 4} {
     exit 2
 }
 lassign $argv json_file top cell_file out_file
+set loads_file       ""
 set preload_instance ""
 set preload_file     ""
 set preload_values   [dict create]
-if {[llength $argv] > 4} {
-    if {[lindex $argv 4] ne "-preload" || [llength $argv] < 7} {
+set options [lrange $argv 4 end]
+if {[lindex $options 0] eq "-loads"} {
+    if {[llength $options] < 2} {
         puts stderr $usage
         exit 2
     }
-    lassign [lrange $argv 5 6] preload_instance preload_file
-    foreach pair [lrange $argv 7 end] {
+    set loads_file [lindex $options 1]
+    set options [lrange $options 2 end]
+}
+if {[llength $options] > 0} {
+    if {[lindex $options 0] ne "-preload" || [llength $options] < 3} {
+        puts stderr $usage
+        exit 2
+    }
+    lassign [lrange $options 1 2] preload_instance preload_file
+    foreach pair [lrange $options 3 end] {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\d+)$} $pair -> register value]} {
             fail "preload value $pair is not REGISTER=NUMBER"
         }
@@ -196,10 +210,39 @@ foreach {cell info} [dict get $module cells] {
         fail "cell $cell ($type) holds state that the preload cannot set"
     }
     if {$type eq $flop_cell} {
-        lappend flops [list $instance [lindex [dict get $connections Q] 0]]
-    } elseif {$type eq "sg13g2_inv_1"} {
+        set name [expr {[dict get $info hide_name] ? "" : $cell}]
+        lappend flops [list $instance [lindex [dict get $connections Q] 0] $name]
+    } elseif {$type eq "sg13g2_inv_1" && [dict exists $connections Y]} {
         dict set inverted [lindex [dict get $connections A] 0] \
             [lindex [dict get $connections Y] 0]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Wire loads
+# ----------------------------------------------------------------------------
+
+# Lines of NET and capacitance in fF, where NET is a net of the netlist or
+# one bit of it (code[0]). Every net with a pin then needs a line.
+set loads [dict create]
+if {$loads_file ne ""} {
+    set netnames [dict get $module netnames]
+    foreach line [split [read_text $loads_file] \n] {
+        if {[regexp {^\s*(#.*)?$} $line]} continue
+        if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> net value]
+                || ![string is double -strict $value] || $value < 0} {
+            fail "unreadable load line '[string trim $line]' in [file tail $loads_file]"
+        }
+        if {[dict exists $netnames $net] && [llength [dict get $netnames $net bits]] == 1} {
+            set bit [lindex [dict get $netnames $net bits] 0]
+        } elseif {[regexp {^(.*)\[(\d+)\]$} $net -> base index] && [dict exists $netnames $base]
+                && $index < [llength [dict get $netnames $base bits]]} {
+            set bit [lindex [dict get $netnames $base bits] $index]
+        } else {
+            fail "load for $net, which is not a net of $top"
+        }
+        if {$bit in {0 1 x z}} continue
+        dict set loads [bit_node $bit] $value
     }
 }
 
@@ -229,11 +272,21 @@ foreach line $lines { puts $channel $line }
 
 puts $channel ""
 puts $channel "* $rule"
-puts $channel "* Estimated wire loads"
+if {$loads_file eq ""} {
+    puts $channel "* Estimated wire loads"
+} else {
+    puts $channel "* Wire loads from [file tail $loads_file]"
+}
 puts $channel "* $rule"
 foreach node [lsort -dictionary [dict keys $pins_on]] {
     if {$node in {vdd vss}} continue
-    set load [expr {$wire_base_ff + $wire_pin_ff * [dict get $pins_on $node]}]
+    if {$loads_file eq ""} {
+        set load [expr {$wire_base_ff + $wire_pin_ff * [dict get $pins_on $node]}]
+    } elseif {[dict exists $loads $node]} {
+        set load [dict get $loads $node]
+    } else {
+        fail "no load for node $node in [file tail $loads_file]"
+    }
     puts $channel [format "%-24s %-18s vss  %gf" cw_$node $node $load]
 }
 puts $channel ""
@@ -253,8 +306,29 @@ if {$preload_file eq ""} {
 set used [dict create]
 set ic_lines {}
 foreach flop $flops {
-    lassign $flop instance bit
+    lassign $flop instance bit name
     set polarity 1
+
+    # A flop named by Yosys's mapping gives its register bit by name. One
+    # that resets to 1 was mapped to a reset-to-0 flop between inverters,
+    # so it stores the complement.
+    if {[regexp $flop_name $name -> register index reset]} {
+        if {$index eq ""} {
+            set index 0
+        }
+        set level 0
+        if {[dict exists $preload_values $register]} {
+            dict set used $register $index 1
+            set level [expr {([dict get $preload_values $register] >> $index) & 1}]
+        }
+        if {![dict exists $widths $register] || [dict get $widths $register] <= $index} {
+            dict set widths $register [expr {$index + 1}]
+        }
+        set stored [expr {$reset eq "1" ? !$level : $level}]
+        lappend ic_lines [list $instance $stored $register\[$index\]]
+        continue
+    }
+
     if {![dict exists $registers $bit]} {
         if {![dict exists $inverted $bit] || ![dict exists $registers [dict get $inverted $bit]]} {
             fail "flop $instance drives no named register"
