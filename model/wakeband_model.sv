@@ -125,18 +125,10 @@ module wakeband_model #(
         vcm            = values[1];
         iset_a_base    = values[2];
         iset_b_base    = values[3];
-        iset_a_bit[0]  = values[4];
-        iset_a_bit[1]  = values[5];
-        iset_a_bit[2]  = values[6];
-        iset_a_bit[3]  = values[7];
-        iset_a_bit[4]  = values[8];
-        iset_a_bit[5]  = values[9];
-        iset_b_bit[0]  = values[10];
-        iset_b_bit[1]  = values[11];
-        iset_b_bit[2]  = values[12];
-        iset_b_bit[3]  = values[13];
-        iset_b_bit[4]  = values[14];
-        iset_b_bit[5]  = values[15];
+        for (int k = 0; k < 6; k++) begin
+            iset_a_bit[k] = values[4 + k];
+            iset_b_bit[k] = values[10 + k];
+        end
         k_b            = values[16];
         k_c            = values[17];
         k_a            = values[18];
