@@ -9,8 +9,9 @@ The plan was reviewed before design work by reading the specification and
 the plan, working concrete cases by hand. The table below holds each finding
 with its failing case, its severity, the fix taken and the test or run that
 covers it. Entries R1 to R11 come from the review of the first plan,
-entries C1 to C5 from the second review of the plan, and entries R12 to R22
-from the review of the first cut. A run named as still to come is listed in
+entries C1 to C5 from the second review of the plan, entries R12 to R22
+from the review of the first cut, and entry R23 from the review of the
+comparator change that the model bench led to. A run named as still to come is listed in
 signoff/pending. Figures named without a folder are from the sign-off run of
 section 2.
 
@@ -43,7 +44,7 @@ section 2.
      - Blocks noise
      - Budget kept at ff_hot_low, mirrors long; see R13 for the second
        cut.
-     - The noise row at every corner: 135.7 uV at ff_hot_low, the worst
+     - The noise row at every corner: 136.2 uV at ff_hot_low, the worst
        corner, against 150 uV (noise).
    * - R4
      - Tails and the iset diodes were left out of the power table.
@@ -57,14 +58,17 @@ section 2.
      - Every damping term on X1: the loss, and in oscillator mode a
        saturating negative conductance whose tail is copied from Iset
        (R12).
-     - Project row osc_offset at every corner: -0.35% to +0.38% from the
+     - Project row osc_offset at every corner: -0.31% to +0.42% from the
        design value of -3.15% (osc).
    * - R6
      - The clock gate freezes the calibrate synchroniser after ready.
      - Blocks calibrate
      - Calibrate is captured outside the gated domain and wakes the gate.
      - Icarus cases recalibrate, calibrate_during_search and
-       calibrate_high_at_enable in make test-logic.
+       calibrate_high_at_enable in make test-logic, the same cases
+       around the real-number model in the logic bench (row logic_bench,
+       0 failures), and the planted fault calibrate_in_gated_clock, which
+       the logic bench catches with 4 failures.
    * - R7
      - The osc bench started settled, and the channel bench was too short
        for ready plus a burst at ff_hot.
@@ -78,7 +82,7 @@ section 2.
      - Costs f0 margin
      - Bulks reset at every enable and released after vcm, X1 and X2
        settle.
-     - Startup bench (0.78 ms at worst, ss_cold), the channel bench's
+     - Startup bench (0.80 ms at worst, ss_cold), the channel bench's
        print of each bulk's drift over the 10 ms after ready, and the
        released bench, which reads the centre from the just-released state
        (R14).
@@ -92,7 +96,8 @@ section 2.
      - Function fault
      - A kick of tens of millivolts on X2, repeated once, then the reset
        code held with ready low.
-     - Icarus case dead_oscillator, mode bench kick_step_mv.
+     - Icarus case dead_oscillator in make test-logic and in the logic
+       bench around the model, mode bench kick_step_mv.
    * - R11
      - A DAC of repeated units doubles the run time of every trim.
      - Costs CI time
@@ -129,13 +134,17 @@ section 2.
    * - C4
      - The logic's cells are never shown to work at 0.65 V at any corner.
      - Blocks logic at low supply
-     - Gate-level smoke runs of the cell netlist in ngspice.
-     - gate_smoke (ready state held, clock gate closed) at tt in make
-       test-logic and at the other corners by make logic-corners (ff_hot
-       stops in ngspice). gate_sequence, the calibrate and entry sequence
-       on kit cells, stops in ngspice at every corner, so the sequence is
-       shown on the same netlist in Icarus only. Mismatch and the hold
-       margin are still to come.
+     - Gate-level runs of the routed netlist on kit cells in ngspice.
+     - Project rows gates_reset, gates_levels, gates_clock_stop,
+       gates_hold, gates_hold_capture and gates_gating at every corner,
+       and their mismatch rows over six samples at tt (gates): every
+       output reaches its reset level, no gated clock edge with the gate
+       shut or clk stopped, and a least hold margin of 0.411 ns at
+       ff_hot and 0.792 ns under mismatch at tt, which the flow's 0.1 ns
+       hold margin does not need to cover. gate_sequence, the whole entry
+       sequence on kit cells, still stops in ngspice (gate_sequence_corners
+       in signoff/pending), so the sequence and the search are shown on
+       the same netlist in Icarus.
    * - C5
      - It is not defined whether enable alone starts a search.
      - Function fault
@@ -153,8 +162,8 @@ section 2.
        mode, adds a negative conductance that saturates. It compares X1
        with a reference held at X1's own DC. TA B and the plates on X2 do
        not change between the modes.
-     - Rows osc_offset (-0.35% to +0.38% at the four corners) and
-       osc_offset_mismatch (-0.15% to +0.63% over 6 samples) against
+     - Rows osc_offset (-0.31% to +0.42% at the four corners) and
+       osc_offset_mismatch (-0.11% to +0.68% over 6 samples) against
        ±1.0% (osc, ss_cold included).
    * - R13
      - Noise of 401 uV to 587 uV against 150 uV, from mirror flicker,
@@ -164,7 +173,7 @@ section 2.
        TA B's current, the DDA B bias doubled, mirrors of ten times the
        area in weak inversion, a filtered vcm for the plates that never
        switch.
-     - Row noise: 104.8 uV to 135.7 uV at the four corners (noise, with
+     - Row noise: 105.1 uV to 136.2 uV at the four corners (noise, with
        each block's contribution and flicker share). The design target of
        120 uV is missed at ff_hot and ff_hot_low; see the design failure
        notes.
@@ -175,7 +184,7 @@ section 2.
      - Small-signal benches hold each floating node by a 1 TH inductor to
        the node its reset ties it to, which is the just-released state.
      - Row released_agree: the AC centre at the trim against the centre
-       read from a released transient, -0.04% to +0.05% at the four
+       read from a released transient, -0.03% to +0.05% at the four
        corners against ±0.3% (released).
    * - R15
      - The untrimmed centre moved +3.1% from 27 C to 70 C and -2.7% over
@@ -201,7 +210,7 @@ section 2.
        its small plate weight sets an integrator's DC. TA B's weight went
        to 0.90, TA A's to 0.60, the TA inputs and mirrors grew (design
        failure notes, section 2.16).
-     - Row thd_mismatch: 0.41% to 0.52% over 6 samples (thd).
+     - Row thd_mismatch: 0.41% to 0.53% over 6 samples (thd).
    * - R18
      - A diode clamp's current changes by a factor of 400 to 2000 over the
        corners, so it either stops the oscillator at ff_hot or lets it
@@ -220,7 +229,7 @@ section 2.
      - Moderate inversion does not fit the stack into 0.65 V at ss_cold.
      - Costs noise margin
      - Tails and loads in weak inversion.
-     - Row noise at ss_cold (104.8 uV) and the headroom print of the thd
+     - Row noise at ss_cold (105.1 uV) and the headroom print of the thd
        bench.
    * - R21
      - A count of both clock edges does not halve the quantisation.
@@ -228,7 +237,8 @@ section 2.
      - The two lowest bits count over sixteen oscillator periods.
      - Icarus cases threshold_coarse_kept, threshold_coarse_cleared,
        threshold_fine_kept and threshold_fine_cleared in make
-       test-logic, and the row channel_centre.
+       test-logic and in the logic bench around the model, and the rows
+       channel_centre and f0_cal.
    * - R22
      - The kit's latch-based clock gate toggles its clock inverter in
        filter mode.
@@ -237,14 +247,31 @@ section 2.
        edge and woken by the calibrate capture.
      - Icarus case quiet_after_ready on the RTL and on the cell netlist,
        which counts the transitions of every logic net over 2 ms after
-       ready (make test-logic). The same count on kit cells in ngspice at
-       every corner is still to come (logic_gates_corners in
-       signoff/pending).
+       ready (make test-logic). On kit cells in ngspice the gates bench
+       counts no gclk or fclk edge with the gate shut and after clk stops,
+       at every corner and under mismatch (row gates_clock_stop).
+   * - R23
+     - At ss_cold, mismatch sample 1 of the model bench, bp oscillated
+       from 301 mV to 334 mV about 317 mV while the comparator compared
+       it with vcm at about 325 mV, so comp never toggled and the search
+       had no count. The TAs' offsets move bp's mean by several
+       millivolts against an amplitude of 16 mV.
+     - Blocks calibration under mismatch
+     - The comparator compares bp with a level held from bp itself. An
+       nfet switch joins the reference input to bp while the comparator
+       is off, a 1 pF MIM capacitor to vcm holds it once enabled, and a
+       pfet pseudo-resistor from bp keeps it on bp's mean.
+     - Rows f0_cal, f0_cal_mismatch, channel and channel_centre (model
+       and channel benches). In a trial run of the model bench with six
+       samples at every corner, cut short before some samples at ff_hot
+       and ff_hot_low had run, every sample that ran calibrated, those
+       at ss_cold to 1990 Hz to 2013 Hz (design failure notes, section
+       4.2).
 
 2 Run
 =====
 
 The failing cases quote the runs of the cut in which they were found, on
 the schematic. The figures of the test or run column are from `signoff run
-signoff/wakeband.toml` on 2026-12-24 (folder build/signoff/wakeband), with
+signoff/wakeband.toml` on 2026-12-25 (folder build/signoff/wakeband), with
 the DDTA extracted from its layout and the other cells as schematics.

@@ -18,11 +18,14 @@ Each bench was timed on 2026-12-24 on the machine that runs CI (8 cores), as one
 | mode | 2 s | 2 s | 2 s | 2 s | none | none set |
 | power | 3 min 31 s | not run, row at tt only | not run | not run | none | 3 min |
 | channel | 7 min 6 s | 5 min 23 s | 6 min 33 s | 5 min 17 s | none | 14 min |
+| model | 1 min 4 s | 1 min 2 s | 1 min 1 s | 59 s | 6, not timed apart | 4 min |
+| logic | 48 s | no corner | | | none | 1 min |
+| flow | 1 min 52 s (1 min 33 s of wall time on 2 threads) | no corner | | | none | 10 min |
+| gates | 4 min 23 s | 4 min 34 s | 4 min 0 s | 3 min 56 s | 6, 4 min 23 s to 4 min 43 s each | none set |
 
-The channel bench, the longest, takes at most 7 min 6 s a corner, half of its 14-minute budget and under a quarter of signoff's 30-minute time-out. The power bench runs over its 3-minute budget by 31 s, because the logic's kit cells are simulated with the core. The loop bench is over its half minute only by signoff's extraction of the DDTA. The model, logic and flow benches of the architecture's table are not built yet.
+The channel bench, the longest, takes at most 7 min 6 s a corner, half of its 14-minute budget and under a quarter of signoff's 30-minute time-out. The power bench runs over its 3-minute budget by 31 s, because the logic's kit cells are simulated with the core. The loop bench is over its half minute only by signoff's extraction of the DDTA. The model, logic and flow benches were timed on 2026-12-25 in the same way (folders build/signoff/cpu_model_CORNER, logic_cases and cpu_flow), after the comparator gained its held reference. The logic and flow benches simulate no corner and run once. The gates bench was timed by the ngspice figure cpu_s that it prints, in the whole sign-off run of section 2. It has no budget in the plan, and at four to five times the minute of the other short benches it stands in signoff/pending.
 
 ## 2 Whole run
 
-The whole `signoff run signoff/wakeband.toml` on this machine's 8 cores took 7 min 10 s of wall time and 43 min 30 s of CPU (sign-off run of 2026-12-24, folder build/signoff/wakeband). `signoff run signoff/ddta.toml` took 9 s. The channel bench at four corners sets the wall time, since each of its runs takes 5 to 7 minutes and the other benches fill the remaining cores meanwhile.
+The whole `signoff run signoff/wakeband.toml` on this machine's 8 cores took 16 min 28 s of wall time and 101 min of CPU (sign-off run of 2026-12-25, folder build/signoff/wakeband), of which 1 min 55 s went to the three planted faults. The gates bench's ten runs take some 45 minutes of that CPU and the channel bench's four runs some 25 minutes. The sign-off run of 2026-12-24, before the model, logic, flow and gates benches, took 7 min 10 s of wall time and 43 min 30 s of CPU.
 
-The whole of CI (.ci/run on a clean clone with an empty HOME: build, `make test`, both sign-off runs) took 8 min 35 s of wall time and 40 min 44 s of CPU on the same machine on 2026-12-24 (commit 2eee11d, whose benches and cells are those of this release), within the 30 minutes allowed on 8 cores.

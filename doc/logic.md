@@ -161,6 +161,56 @@ The same count on a copy of the RTL with sg13g2_lgcp_1 in place of the AND gate 
 
 From an up-to-date build `make test` took 2 min 26 s, most of it the two ngspice decks.
 
+### 4.1 Bench around the model
+
+The testbench tests/logic/model_tb.sv runs the cases above around the real-number model of the IP (module wakeband_model) in place of the behavioural oscillator. The model holds the RTL as instance u_cal and drives its comparator input from its own oscillator, which starts start_s after a kick in oscillator mode and runs at the filter centre of the code times (1 + offset). Its DAC bit currents, integrator weights and offset come from the model bench's parameter file at tt, copied to tests/cases/model_tt.params from the sign-off run of 2026-12-25 (folder build/signoff/wakeband). The testbench checks the entry sequence, the watchdog, ready and the stopped clock as above, and holds every code to the set the search rule allows at every window phase (section 3.3), computed from the model's oscillator_hz at each code. A dead oscillator is made by forcing the model's dead flag. The cases, checks and counters are one file, tests/logic/wakeband_cases.svh, which this testbench and tests/logic/wakeband_cal_tb.sv both include, each defining only its device and how a case sets the frequency.
+
+Case frequencies are set by multiplying the integrator weights k_a, k_b, k_c and k_e of the file by one factor, which scales the filter and the oscillator in frequency and leaves Q and gain unchanged. The typical factor (1.0088 for the tt file) puts the oscillator at code 26 on 1938.3 Hz as in section 3.2, and the search cases scale from it by the factors of that section. The threshold cases set the factor from the count at the trial code, and wake_phases from 5000 Hz at code 26. search_as_given runs the file unscaled.
+
+The codes found are listed below (`signoff sim signoff/wakeband.toml logic --corner tt` on 2026-12-25, folder build/signoff/logic_cases, model with the RTL and the parameter file named above). They differ from section 3.2 because the model's transconductance is not linear in the code.
+
+| Case | Setting | Ready after enable | Code | Codes the rule allows | Oscillator at the code |
+|---|---|---|---|---|---|
+| search_as_given | file | 39.52 ms | 27 | 27 | 1941.5 Hz |
+| search_typical | 1.00 | 39.18 ms | 26 | 26 | 1938.3 Hz |
+| search_17pct_slow | 0.83 | 39.95 ms | 46 | 45, 46 | 1943.9 Hz |
+| search_17pct_fast | 1.17 | 37.75 ms | 12 | 12 | 1930.8 Hz |
+| search_20pct_slow | 0.80 | 39.82 ms | 50 | 50 | 1937.5 Hz |
+| search_20pct_fast | 1.20 | 37.51 ms | 10 | 10 | 1930.5 Hz |
+| search_below_range | 0.65 | 46.32 ms | 63 | 63 | 1741.2 Hz |
+| search_above_range | 1.45 | 33.66 ms | 0 | 0 | 2029.7 Hz |
+| threshold_coarse_kept | 135.10 at code 28 | | 28 | 28 | 1940.4 Hz |
+| threshold_coarse_cleared | 133.90 at code 28 | | 27 | 27 | 1937.6 Hz |
+| threshold_fine_kept | 270.10 at code 27 | | 27 | 27 | 1941.1 Hz |
+| threshold_fine_cleared | 268.90 at code 27 | | 26 | 26 | 1929.4 Hz |
+
+The other eleven cases passed in the same run. dead_oscillator kicked at edges 42 to 44 and 299 to 301, and recalibrate entered oscillator mode one edge before its kick.
+
+### 4.2 Reset test
+
+The case reset of the same testbench watches code, ready, bp and lp, and the logic outputs rst, clamp, osc, kick and comp_en, from 1 ns after enable first falls. It counts each output once in each stage in which it is unknown, or for bp and lp is NaN or infinite. Logic outputs are read at every change and bp and lp every 10 us. The stages run for fixed times, so the count does not depend on the search:
+
+1. enable low, clk and calibrate unknown (0.1 ms)
+2. enable low, clk stopped low (0.1 ms)
+3. enable low, clk running (1 ms)
+4. entry sequence and search (45 ms)
+5. a calibrate edge (20 ms)
+6. enable low in that search, calibrate unknown (2 ms)
+7. enable high, clk stopped high (5 ms)
+8. clk running again (45 ms)
+9. an oscillator that never starts (20 ms)
+
+### 4.3 Sign-off bench
+
+tcl/logic_bench.tcl compiles the testbench into its run folder with the targets of build/logic/target.inc, and runs each case and the reset test in its own vvp. It exits non-zero if a run crashes, runs past 300 s or leaves no verdict, or if the reset count cannot be read. `make logic-bench` runs it into build/logic-bench, and the sign-off command bench logic runs it into its own folder, at tt only because no transistor corner bears on it. Its tcltest cases are in tests/logic_bench.test. The figures it prints are listed below, from the run named in section 4.1, which took 48 s on one core.
+
+| Figure | Row | Counts | tt |
+|---|---|---|---|
+| failures | logic_bench | cases that failed, crashed or left no verdict | 0 |
+| unknown_outputs | logic_reset | outputs unknown after reset, once a stage | 0 |
+
+The bench was also run on edited copies of the RTL. The planted fault tests/faults/calibrate_in_gated_clock.patch detects the calibrate edge on the gated clock (Design review of the architecture, R6). It failed recalibrate, wake_phases, calibrate_high_at_enable and calibrate_low_at_enable (failures = 4, `signoff sim` on a patched copy of the tree, 2026-12-25). In vvp runs of the cases, a watchdog that gives up without the second kick failed dead_oscillator, sixteen periods cut to eight failed 14 cases, and a code left out of the reset failed every case and gave unknown_outputs = 4. With vcm set to 1e400 in the parameter file the reset test found bp and lp infinite in six stages (unknown_outputs = 12).
+
 ## 5 Synthesis
 
 Yosys maps the RTL to the kit's standard cells with rtl/wakeband_cal_synth.tcl, against sg13g2_stdcell_typ_1p20V_25C.lib, because the kit has no Liberty at 0.7 V. Register outputs carry the keep attribute through ABC, so that every flop can be traced to its register bit. tools/yosys_to_spice.tcl writes the cell netlist build/logic/wakeband_cal.spice from the Yosys JSON netlist, with estimated wire loads of 2 fF plus 1 fF per pin on every net. It also writes build/logic/wakeband_cal_ready.ic, which sets the storage nodes of every flop of instance xcal to the state a finished search leaves (code 26, found and ready high, gate_sync and gate_open low), and it stops if the netlist holds any other cell with state. The figures below are from `make logic` at OSC_OFFSET_PCT = 0.0 (build/logic/wakeband_cal.stat).
@@ -214,6 +264,74 @@ The power bench (benches/power.sp) runs the whole channel with the logic as kit 
 
 The bench took 3 min 43 s at tt on one thread. The logic draws leakage only.
 
+### 7.1 Routed netlist
+
+The command bench gates (tcl/gates_bench.tcl with the deck benches/gates.sp) simulates the routed netlist of the flow (Flow of the calibration logic, section 1) on the kit's cells at every corner, each at its own supply and temperature, and at tt with mismatch. It reads build/flow/wakeband_cal_routed.v into Yosys against the kit's Liberty and writes the cell netlist with tools/yosys_to_spice.tcl. Every net carries the total capacitance that the flow's OpenRCX extraction gives it (build/flow/wakeband_cal_routed.spef, coupling taken to ground, no resistance) in place of the estimate of section 5. The flops are preloaded by their instance names, which hold the register bit and, for a flop that resets to 1, the fact that it stores the complement. The bench stops with a message when the routed netlist, its SPEF or the flow's timing log is missing or older than the RTL, so CI runs `make flow` before sign-off.
+
+The run starts from a finished search holding code 37, so that the reset moves every code bit. The ports are driven through kit buffers from sources with 1 ns edges, and the events are listed below.
+
+| Time | Event |
+|---|---|
+| 0 to 75 us | clk running from 10 us, gate shut |
+| 75 us | calibrate rises, the gate opens on the next two falling clk edges |
+| 120 us | comp rises |
+| 132 us, 163 us | first two gclk edges, cal_sync and comp_sync move |
+| 230 us | enable falls |
+| 262 us | enable rises, rst_sync moves on the next two gclk edges |
+| 330.5 us | clk stops low |
+| 350 us | comp falls |
+| 380 us | end of the run |
+
+The register paths are the five worst flop-to-flop hold paths of the flow's report at the fast Liberty, one for each capture flop: cal_sync[0] to cal_sync[1], rst_sync[0] to rst_sync[1], comp_sync[0] to comp_sync[1], gate_sync to gate_open on fclk, and comp_sync[1] to comp_sync[2]. Each crossing of a capture flop's D within 100 ns of a rising crossing of its clock pin gives a margin, the data arrival less the clock arrival at half the supply, and the flop's Q read 100 ns after the clock must still hold the old data. The figures are listed below.
+
+| Figure | Row | Meaning |
+|---|---|---|
+| gated_clock_edges | gates_clock_stop | gclk and fclk crossings while the gate is shut and after clk stops |
+| reset_wrong | gates_reset | outputs off their reset level 20 us after enable falls |
+| reset_ns | | enable fall to the last output at its reset level |
+| midrail_levels | gates_levels | outputs, gclk and fclk between 10% and 90% of the supply at 70, 228, 250 and 379 us |
+| hold_margin_ns | gates_hold | least margin over the five paths |
+| hold_failures | gates_hold_capture | capture flops that took the new data on its launching edge |
+| gating_margin_ns | gates_gating | gate_open change after the clk fall at u_gclk |
+| cpu_s | | CPU time of the ngspice run |
+
+The rows gates_hold_mismatch, gates_hold_capture_mismatch, gates_reset_mismatch and gates_clock_stop_mismatch hold the same figures over six mismatch samples at tt. A run that ngspice stops voids every figure and fails the bench. Its log then lists, as notes, the margins of the paths whose data moved before the stop. The procedures that read the SPEF, the timing report and the waveforms, and the loads and preload by flop name of tools/yosys_to_spice.tcl, are tested in tests/gates_bench.test with the inputs in tests/cases/gates.
+
+The results at the four corners are listed below, each corner at its own supply and temperature (`signoff run signoff/wakeband.toml` on 2026-12-25, folder build/signoff/wakeband, spec/gates, routed netlist of `make flow` of the same day with its extracted wire capacitance). Margins are data arrival less clock arrival at the capture flop.
+
+| Figure | tt (0.70 V, 27 C) | ss_cold (0.65 V, 0 C) | ff_hot (0.75 V, 70 C) | ff_hot_low (0.65 V, 70 C) |
+|---|---|---|---|---|
+| gated_clock_edges | 0 | 0 | 0 | 0 |
+| reset_wrong | 0 | 0 | 0 | 0 |
+| reset_ns | 6.32 | 20.63 | 2.87 | 4.59 |
+| midrail_levels | 0 | 0 | 0 | 0 |
+| cal_sync[0] to cal_sync[1] | 0.907 ns | 2.949 ns | 0.411 ns | 0.650 ns |
+| rst_sync[0] to rst_sync[1] | 0.909 ns | 2.953 ns | 0.411 ns | 0.651 ns |
+| comp_sync[0] to comp_sync[1] | 0.905 ns | 2.953 ns | 0.411 ns | 0.650 ns |
+| gate_sync to gate_open | 0.928 ns | 2.948 ns | 0.429 ns | 0.672 ns |
+| comp_sync[1] to comp_sync[2] | 0.987 ns | 3.168 ns | 0.456 ns | 0.713 ns |
+| hold_margin_ns | 0.905 | 2.948 | 0.411 | 0.650 |
+| hold_failures | 0 | 0 | 0 | 0 |
+| gating_margin_ns | 2.43 | 7.89 | 1.11 | 1.75 |
+| cpu_s | 263 | 274 | 240 | 236 |
+
+Every output moved to its reset level when enable fell (11 of the 12 outputs moved, ready being low already), and the 3 clk edges with the gate shut and the time after clk stopped left gclk and fclk without an edge. The five paths were measured on 6 launching edges in all, and no capture flop took the new data. The smallest margin, 0.411 ns at ff_hot, is four times the 0.098 ns by which the data trails the clock on cal_sync in the flow's report at the fast Liberty (build/flow/flow_sta_fast.log of the same build). gate_open changed 1.1 ns to 7.9 ns after clk had fallen at the AND gate.
+
+The six mismatch samples at tt, from the same run, are listed below.
+
+| Sample | hold_margin_ns | hold_failures | reset_wrong | gated_clock_edges | cpu_s |
+|---|---|---|---|---|---|
+| 1 | 0.866 | 0 | 0 | 0 | 283 |
+| 2 | 0.918 | 0 | 0 | 0 | 274 |
+| 3 | 0.856 | 0 | 0 | 0 | 276 |
+| 4 | 0.886 | 0 | 0 | 0 | 263 |
+| 5 | 0.806 | 0 | 0 | 0 | 271 |
+| 6 | 0.792 | 0 | 0 | 0 | 268 |
+
+Mismatch moved the least margin at tt from 0.905 ns down to 0.792 ns, on cal_sync[0] to cal_sync[1] in sample 6, and every count stayed at zero. A first run of the bench also began mismatch samples at ss_cold, when the rows named no corner, and was stopped after two of them for time. They gave 2.758 ns and 2.904 ns with every count at zero (`signoff sim signoff/wakeband.toml gates --corner tt,ss_cold,ff_hot,ff_hot_low -j 3 --out build/signoff/gates1`, reltol 1e-4). The mismatch rows now run at tt alone.
+
+A run takes 4 to 5 minutes of CPU, four to five times the time planned for a sign-off bench, because only sharp source edges with a tight charge tolerance take the routed netlist through (section 8.4). At the project's reltol of 1e-4 a run took 8 to 10 minutes, and its margins were 0.005 ns to 0.02 ns smaller path by path (section 8.9).
+
 ## 8 Design failures
 
 ### 8.1 Code read as ready rises
@@ -230,7 +348,44 @@ Flops that reset to 1 are mapped to reset-to-0 flops with an inverter, and ABC r
 
 ### 8.4 Timestep too small in kit-cell transients
 
-With the 55 flops of the earlier netlist, ngspice stopped with "timestep too small" on clock edges and on input edges, in a state with no wrong level. chgtol = 1e-12 C lets the power bench and gate_smoke through, but none of gear or trapezoidal integration, looser tolerances, KLU, larger gmin, rshunt or sharper edges took gate_sequence past the first burst of switching. With the 59 flops of this design gate_sequence at tt again stops at the calibrate edge (0.2006 ms, node rst). The full sequence on kit cells is therefore not yet shown in ngspice, and the search and the sequence are checked on the same netlist in Icarus.
+With the 55 flops of the earlier netlist, ngspice stopped with "timestep too small" on clock edges and on input edges, in a state with no wrong level. chgtol = 1e-12 C let the power bench and gate_smoke through, but none of gear or trapezoidal integration, looser tolerances, KLU, larger gmin, rshunt or sharper edges took gate_sequence past the first burst of switching. With the 59 flops of this design gate_sequence at tt stops right after the calibrate edge (tests/logic/run_deck.sh gate_sequence tt on 2026-12-25, build/logic-tests/gate_sequence/tt, at 0.2006 ms, node comp).
+
+The stop was traced in ngspice runs of edited copies of gate_sequence and of the gate-level bench deck at tt on 2026-12-25 (folders under build/gates_dev). The findings are listed below.
+
+- In gate_sequence the stop comes 0.6 us into the 2 us ramp of the calibrate source, at 0.21 V, before the kit buffer that drives calibrate has switched. A run that saved every node (build/gates_dev/diag2) shows no node of the logic moving in the last accepted steps. Only the buffer's first stage moved, 2.5 uV above vdd and then 60 uV below it, as the ramp couples into it through its gate-drain capacitance. The node that the message names changes from run to run of the same circuit (rst, comp, timer_1, xdenable.net1, clk, xdclk.net1, xcal.net10), so it does not point at the cause.
+- With 50 ns source edges and chgtol = 1e-12 C the gate-level bench stopped the same way on the routed netlist, within 30 ns of a source edge, and at a different edge in each mismatch sample: 75.0, 86.3, 86.3, 101.6, 116.8, 116.8 and 230.0 us at tt and its six samples (`signoff sim signoff/wakeband.toml gates --corner tt --out build/signoff/gates_try2` on 2026-12-25).
+- Every net of the routed netlist has exactly one driver, and the run stops without the preload as well (at 40.5 us, from enable low), so neither a floating net nor the preload causes it.
+- A chain of three kit flops with its clock buffer, stimulus and options of the bench ran 33 clk periods through without a stop in 3 s (build/gates_dev/mini/f1). The stop needs the whole netlist.
+- At chgtol = 1e-12 C the truncation error of a cell's node never limits the time step, because a node of a few femtofarads holds less than 1e-15 C. In the bench at ff_hot one step of 14.6 ns, from 86.3089 us to 86.3235 us, took clk, fclk, its leaf net and both enable flops from rail to rail, and gate_open appeared to take the new data on its launching edge (`signoff sim signoff/wakeband.toml gates --corner tt,ss_cold,ff_hot,ff_hot_low -j 3 --out build/signoff/gates1` on 2026-12-25, before the folder was reused for the final run). No timing can be read from such a run, and the gate-level bench therefore sets chgtol to 1e-15 C.
+
+The settings tried on the bench deck at tt are listed below with the time of the stop. Each run changed one item from chgtol = 1e-12 C, KLU and 50 ns source edges, under the project's gmin = 1e-15, gear and reltol = 1e-4, except where two items are named.
+
+| Setting | Stop |
+|---|---|
+| as given | 75.015 us |
+| source edges of 5 ns, 0.2 ns | 116.8 us, 75.003 us |
+| source edges of 1 ns | 75.003 us |
+| source edges of 1 ns with vntol 1e-5 | none, 380 us in 3 min 28 s |
+| chgtol 1e-10, 1e-14, 1e-15 C | 75.015 us, 86.31 us, 75.015 us |
+| chgtol 1e-16 C | none up to 193 us, stopped by hand after 7 min |
+| chgtol 1e-17, 1e-18 C | 101.57 us |
+| source edges of 1 ns with chgtol 1e-15 C | none, 380 us in 10 min 7 s |
+| source edges of 1 ns with chgtol 1e-16 C | none up to 285 us, stopped by hand after 10 min |
+| gmin 1e-12 | 86.31 us |
+| vntol 1e-5 V, vntol 5e-5 V with abstol 1e-11 A | 86.31 us |
+| reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11 | 116.84 us |
+| rshunt 1e8, 1e10 | 86.31 us, 132.09 us |
+| trapezoidal integration, with itl4 100 | 86.32 us |
+| gear of order 1 | 230.03 us |
+| itl4 40, 100 | 75.015 us, same iteration count as at 10 |
+| trtol 50, 1000 | 75.015 us, the same iteration count for both |
+| largest step 0.5 us | 75.03 us |
+| Sparse with pivtol 1e-20, pivrel 0.1 | 75.0 us |
+| ports driven straight from the sources | operating point failed |
+
+itl4 leaves the iteration count unchanged, so Newton does not run into its iteration limit. The step is cut because an iteration fails outright, and it fails again at every smaller step down to 6e-18 s. The cause lies in how ngspice solves the kit's PSP models in a netlist of this size just after a source edge, and not in a race of the logic, the preload or a floating net. Whether a run gets through depends on the source edge and the tolerances in a way for which no rule was found. Sharp edges of 1 ns with a charge tolerance at the charge of a node took the bench through at every corner (section 7.1), at ten times the run time under the project's reltol of 1e-4. The two runs that went through at tt gave hold margins of 0.96 ns to 1.20 ns at chgtol = 1e-12 C against 0.89 ns to 0.98 ns at 1e-15 C, path by path, so a run at 1e-12 C cannot be used for timing.
+
+gate_sequence keeps its 2 us edges and chgtol = 1e-12 C and still stops at tt. With the settings of the bench its 1.8 ms would take about an hour of CPU, so the entry sequence on kit cells is shown on the routed netlist by the bench instead, and the full sequence and the search on the same netlist in Icarus (section 4).
 
 ### 8.5 False operating point of the power bench
 
@@ -248,8 +403,14 @@ The first ready-state preload named rst_sync=3 and tools/yosys_to_spice.tcl stop
 
 The first quiet run dumped only the nets of the netlist. On a copy of the RTL with the kit's latch-based clock gate sg13g2_lgcp_1 in place of the AND gate it passed, because the gate's toggling clock node lies inside the cell model. The testbench now dumps down into the cell models and tcl/transitions.tcl counts every level (--levels all), and the same copy then failed with 131 transitions of u_gclk.int_fwire_clk in 2 ms.
 
+### 8.9 Gate-level run time
+
+At the project's reltol of 1e-4 each run of the gate-level bench took 8 to 10 minutes of CPU, and its four corners with six mismatch samples would have added some 95 minutes of CPU to CI, about as much as the rest of sign-off together. ngspice spent 551 s of the 617 s at tt loading the matrix, in 24,084 iterations over 6,304 time points (log of the run named in section 7.1 at reltol 1e-4). The deck now sets reltol to 1e-3 for itself. On a copy of the tree at tt that took 263 s with gear integration and 193 s with trapezoidal integration, and moved the least hold margin from 0.894 ns to 0.905 ns and 0.918 ns (`signoff sim signoff/wakeband.toml gates --corner tt --samples 0`, 2026-12-25). Gear was kept, because it is the project's method and gave the margin nearer to the run at 1e-4. The four corners and the six samples then ran through without a stop.
+
 ## 9 Not yet done
 
-- The self-checking bench around the SystemVerilog model of the channel.
-- The kit's OpenROAD flow for the logic, with its slack at the slow and fast corners and its routing check.
-- gate_smoke and gate_sequence at ss_cold, ff_hot and ff_hot_low, and the power bench at ff_hot_low, for this design. gate_sequence fails at tt (section 8.4).
+- The bench around the model (section 4.1) with the parameter files of ss_cold, ff_hot and ff_hot_low. Only the tt file was run.
+- gate_smoke and gate_sequence at ss_cold, ff_hot and ff_hot_low, and the power bench at ff_hot_low, for this design. gate_sequence still stops at tt (section 8.4), and the entry sequence on kit cells is shown only as far as the gate-level bench takes it (section 7.1).
+- A search on kit cells in ngspice. At the 4 to 5 minutes of CPU that the gate-level bench needs for 380 us, the 40 ms of a search are out of reach.
+- A shorter gate-level run. The bench takes four to five times the CPU time planned for a sign-off bench, and the four corners with six mismatch samples add some 45 minutes of CPU to a CI run.
+- The flop's own hold requirement at 0.65 V as a time. The bench checks that every capture flop kept the old data, and reports the margin as data arrival less clock arrival.
