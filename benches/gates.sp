@@ -36,7 +36,7 @@ Routed calibration logic on kit cells, reset, clock stop and hold paths
 * took clk, fclk and both enable flops across a whole edge, which leaves
 * no timing to measure. KLU halves the run time of this netlist, and
 * reltol 1e-3 in place of the project's 1e-4 more than halves it again
-* while moving each hold margin by about 0.01 ns.
+* while moving each hold margin by at most 0.05 ns (1.6%).
 .option chgtol = 1e-15 klu reltol = 1e-3
 
 * ----------------------------------------------------------------------------

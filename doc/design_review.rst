@@ -6,7 +6,7 @@ Wakeband filter design review
 ==========
 
 The plan was reviewed before design work by reading the specification and
-the plan, working concrete cases by hand. The table below holds each finding
+the plan, working concrete cases step by step. The table below holds each finding
 with its failing case, its severity, the fix taken and the test or run that
 covers it. Entries R1 to R11 come from the review of the first plan,
 entries C1 to C5 from the second review of the plan, entries R12 to R22

@@ -330,7 +330,7 @@ The six mismatch samples at tt, from the same run, are listed below.
 
 Mismatch moved the least margin at tt from 0.905 ns down to 0.792 ns, on cal_sync[0] to cal_sync[1] in sample 6, and every count stayed at zero. A first run of the bench also began mismatch samples at ss_cold, when the rows named no corner, and was stopped after two of them for time. They gave 2.758 ns and 2.904 ns with every count at zero (`signoff sim signoff/wakeband.toml gates --corner tt,ss_cold,ff_hot,ff_hot_low -j 3 --out build/signoff/gates1`, reltol 1e-4). The mismatch rows now run at tt alone.
 
-A run takes 4 to 5 minutes of CPU, four to five times the time planned for a sign-off bench, because only sharp source edges with a tight charge tolerance take the routed netlist through (section 8.4). At the project's reltol of 1e-4 a run took 8 to 10 minutes, and its margins were 0.005 ns to 0.02 ns smaller path by path (section 8.9).
+A run takes 4 to 5 minutes of CPU, four to five times the time planned for a sign-off bench, because only sharp source edges with a tight charge tolerance take the routed netlist through (section 8.4). At the project's reltol of 1e-4 a run took 8 to 10 minutes, and its margins were 0.005 ns to 0.047 ns (at most 1.6%) smaller path by path (section 8.9).
 
 ## 8 Design failures
 
@@ -367,10 +367,10 @@ The settings tried on the bench deck at tt are listed below with the time of the
 | source edges of 1 ns | 75.003 us |
 | source edges of 1 ns with vntol 1e-5 | none, 380 us in 3 min 28 s |
 | chgtol 1e-10, 1e-14, 1e-15 C | 75.015 us, 86.31 us, 75.015 us |
-| chgtol 1e-16 C | none up to 193 us, stopped by hand after 7 min |
+| chgtol 1e-16 C | none up to 193 us, ended after 7 min |
 | chgtol 1e-17, 1e-18 C | 101.57 us |
 | source edges of 1 ns with chgtol 1e-15 C | none, 380 us in 10 min 7 s |
-| source edges of 1 ns with chgtol 1e-16 C | none up to 285 us, stopped by hand after 10 min |
+| source edges of 1 ns with chgtol 1e-16 C | none up to 285 us, ended after 10 min |
 | gmin 1e-12 | 86.31 us |
 | vntol 1e-5 V, vntol 5e-5 V with abstol 1e-11 A | 86.31 us |
 | reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11 | 116.84 us |
@@ -405,7 +405,7 @@ The first quiet run dumped only the nets of the netlist. On a copy of the RTL wi
 
 ### 8.9 Gate-level run time
 
-At the project's reltol of 1e-4 each run of the gate-level bench took 8 to 10 minutes of CPU, and its four corners with six mismatch samples would have added some 95 minutes of CPU to CI, about as much as the rest of sign-off together. ngspice spent 551 s of the 617 s at tt loading the matrix, in 24,084 iterations over 6,304 time points (log of the run named in section 7.1 at reltol 1e-4). The deck now sets reltol to 1e-3 for itself. On a copy of the tree at tt that took 263 s with gear integration and 193 s with trapezoidal integration, and moved the least hold margin from 0.894 ns to 0.905 ns and 0.918 ns (`signoff sim signoff/wakeband.toml gates --corner tt --samples 0`, 2026-12-25). Gear was kept, because it is the project's method and gave the margin nearer to the run at 1e-4. The four corners and the six samples then ran through without a stop.
+At the project's reltol of 1e-4 each run of the gate-level bench took 8 to 10 minutes of CPU, and its four corners with six mismatch samples would have added some 95 minutes of CPU to CI, about as much as the rest of sign-off together. ngspice spent 551 s of the 617 s at tt loading the matrix, in 24,084 iterations over 6,304 time points (log of tt in build/signoff/gates1, the run at reltol 1e-4 named in section 7.1). The deck now sets reltol to 1e-3 for itself. On a copy of the tree at tt that took 263 s with gear integration and 193 s with trapezoidal integration, and moved the least hold margin from 0.894 ns to 0.905 ns and 0.918 ns (`signoff sim signoff/wakeband.toml gates --corner tt --samples 0`, 2026-12-25). Gear was kept, because it is the project's method and gave the margin nearer to the run at 1e-4. The four corners and the six samples then ran through without a stop.
 
 ## 9 Not yet done
 
