@@ -206,52 +206,58 @@ proc plots::channel_window {data ready} {
 
 # Each returns {script variables}: the gnuplot script and its settings.
 
-proc plots::bandpass {run work} {
+proc plots::List {items} {
+    return "\[[join $items ,]\]"
+}
+
+# The data file NAME of a bench at every corner, checked for COLUMNS when
+# given: folders, paths and tables, and the files and labels as gnuplot lists
+proc plots::Corners {run bench name columns} {
     variable corners
     set folders {}
-    set files   {}
+    set paths   {}
+    set tables  {}
     set labels  {}
     foreach corner $corners {
-        set folder [Folder $run ac $corner]
-        set path   [file join $folder ac.dat]
-        Table $path {frequency bp_db}
+        set folder [Folder $run $bench $corner]
+        set path   [file join $folder $name]
+        if {[llength $columns]} {
+            lappend tables [Table $path $columns]
+        }
         lappend folders $folder
-        lappend files   [Quoted $path]
+        lappend paths   $path
         lappend labels  "\"[Corner $folder $corner]\""
     }
+    return [dict create folders $folders paths $paths tables $tables \
+        files [List [lmap path $paths {Quoted $path}]] labels [List $labels]]
+}
+
+proc plots::bandpass {run work} {
+    set data [Corners $run ac ac.dat {frequency bp_db}]
     return [list datasheet_bandpass.gp [dict create \
-        files    "\[[join $files ,]\]" \
-        labels   "\[[join $labels ,]\]" \
-        heading  "\"Band-pass response at the trimmed code, [Source $folders]\"" \
-        origin   "\"[Origin $run [lmap f $folders {file join $f ac.dat}]]\""]]
+        files    [dict get $data files] \
+        labels   [dict get $data labels] \
+        heading  "\"Band-pass response at the trimmed code, [Source [dict get $data folders]]\"" \
+        origin   "\"[Origin $run [dict get $data paths]]\""]]
 }
 
 proc plots::noise {run work} {
-    variable corners
-    set folders {}
-    set files   {}
-    set labels  {}
-    foreach corner $corners {
-        set folder [Folder $run noise $corner]
-        set path   [file join $folder noise_density.dat]
-        set table  [Table $path {frequency onoise_spectrum}]
+    set data [Corners $run noise noise_density.dat {frequency onoise_spectrum}]
 
-        # A value at or below zero is refused, because gnuplot leaves it off
-        # a log axis without a warning.
+    # A value at or below zero is refused, because gnuplot leaves it off a
+    # log axis without a warning.
+    foreach path [dict get $data paths] table [dict get $data tables] {
         foreach value [measure::column $table onoise_spectrum] {
             if {$value <= 0.0} {
                 error "$path: noise density of $value, not positive"
             }
         }
-        lappend folders $folder
-        lappend files   [Quoted $path]
-        lappend labels  "\"[Corner $folder $corner]\""
     }
     return [list datasheet_noise.gp [dict create \
-        files    "\[[join $files ,]\]" \
-        labels   "\[[join $labels ,]\]" \
-        heading  "\"Output noise density at bp, trimmed code, [Source $folders]\"" \
-        origin   "\"[Origin $run [lmap f $folders {file join $f noise_density.dat}]]\""]]
+        files    [dict get $data files] \
+        labels   [dict get $data labels] \
+        heading  "\"Output noise density at bp, trimmed code, [Source [dict get $data folders]]\"" \
+        origin   "\"[Origin $run [dict get $data paths]]\""]]
 }
 
 proc plots::thd {run work} {
@@ -271,30 +277,23 @@ proc plots::thd {run work} {
 proc plots::osc {run work} {
     variable corners
     variable osc_enable
-    set folders {}
-    set files   {}
-    set tables  {}
-    set labels  {}
-    foreach corner $corners {
-        set folder [Folder $run osc $corner]
-        set path   [file join $folder osc.dat]
-        set rows   [osc_envelope $path]
+    set data   [Corners $run osc osc.dat {}]
+    set tables {}
+    foreach corner $corners path [dict get $data paths] {
+        set rows [osc_envelope $path]
         if {[llength $rows] == 0} {
             error "$path: bpac never oscillates after enable"
         }
-        lappend folders $folder
-        lappend files   [Quoted $path]
-        lappend tables  [Quoted [WriteRows [file join $work osc_$corner.dat] \
+        lappend tables [Quoted [WriteRows [file join $work osc_$corner.dat] \
             "start_ms amplitude_mv" $rows]]
-        lappend labels  "\"[Corner $folder $corner]\""
     }
     return [list datasheet_osc.gp [dict create \
-        files    "\[[join $files ,]\]" \
-        tables   "\[[join $tables ,]\]" \
-        labels   "\[[join $labels ,]\]" \
+        files    [dict get $data files] \
+        tables   [List $tables] \
+        labels   [dict get $data labels] \
         t_enable $osc_enable \
-        heading  "\"Oscillator start-up from enable, trimmed code, [Source $folders]\"" \
-        origin   "\"[Origin $run [lmap f $folders {file join $f osc.dat}]]\""]]
+        heading  "\"Oscillator start-up from enable, trimmed code, [Source [dict get $data folders]]\"" \
+        origin   "\"[Origin $run [dict get $data paths]]\""]]
 }
 
 proc plots::calibration {run work} {

@@ -84,7 +84,7 @@ From `signoff run signoff/wakeband.toml` on 2026-12-25 (folder build/signoff/wak
 
 <!-- results table: end -->
 
-Two design targets of the architecture are missed while their rows are met: the noise target of 120 uV at ff_hot (124.8 uV) and ff_hot_low (136.2 uV), and the power target of 1.7 uW (1.873 uW at tt). Both stand in signoff/pending. The DDTA alone is signed off by `signoff run signoff/ddta.toml` (DRC, LVS, extraction and its stability row); see the drawn DDTA note.
+Two design targets of the architecture are missed while their rows are met: the noise target of 120 uV at ff_hot (124.8 uV) and ff_hot_low (136.2 uV), and the power target of 1.7 uW (1.873 uW at tt), in the run of the table, extracted DDTA and schematic cells. Both stand in signoff/pending. The DDTA alone is signed off by `signoff run signoff/ddta.toml` (DRC, LVS, extraction and its stability row); see the drawn DDTA note.
 
 In the same run the channel bench at typical, with the extracted DDTA and the RTL co-simulated, reaches ready 39.52 ms after enable with code 27, passes the 2 kHz burst at +0.42 dB, and puts the centre at 1976.7 Hz at that code. The plot below was drawn by tools/plot_channel.gp from that bench's data at typical (spec/channel/tt of the same run). `make channel` runs the same bench on its own and redraws it.
 

@@ -138,7 +138,7 @@ Devices are listed below with their sizes in um and the reason for each.
 
 ### 3.4 Performance
 
-The figures below were measured with char/comparator_tb.sp through char/run_block.sh on 2026-12-25, one run a corner (`char/run_block.sh comparator_tb CORNER`, run folders build/char/comparator_tb/CORNER), with the held reference. ibias is sunk by a copy of the bias block's thick-oxide mirror, en is driven by a kit buffer, inp and inn are fed through 100 kOhm, and out is loaded by sg13g2_buf_1. The operating point is taken with en low, so the reference starts at vcm, and every input starts after en rises. The trip points are read on a triangle of 60 mV in 0.94 ms, which adds at most 0.3 mV of delay to them. Delay is the time from inp crossing its trip point to out crossing vdd/2. The 50 mV sine at 1.4 kHz has the slowest slope of the input range.
+The figures below were measured with char/comparator_tb.sp through char/run_block.sh on 2026-12-25, one run a corner (`char/run_block.sh comparator_tb CORNER`, run folders build/char/comparator_tb/CORNER), on the schematic, with the held reference. ibias is sunk by a copy of the bias block's thick-oxide mirror, en is driven by a kit buffer, inp and inn are fed through 100 kOhm, and out is loaded by sg13g2_buf_1. The operating point is taken with en low, so the reference starts at vcm, and every input starts after en rises. The trip points are read on a triangle of 60 mV in 0.94 ms, which adds at most 0.3 mV of delay to them. Delay is the time from inp crossing its trip point to out crossing vdd/2. The 50 mV sine at 1.4 kHz has the slowest slope of the input range.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
@@ -152,7 +152,7 @@ The figures below were measured with char/comparator_tb.sp through char/run_bloc
 | Supply current, en low | 14 pA | 2.0 pA | 348 pA | 327 pA |
 | out with en low | 0.07 uV | 0.15 uV | 0.34 uV | 0.49 uV |
 
-The supply current includes the 20 nA drawn out of ibias. Both trip points sit about 1 mV lower than with inn on the pair, because the reference switch takes about 0.8 mV of charge off the 1 pF as it opens. At 300 mV the off reference switch conducts on the negative peaks at ff_hot_low, where inp comes within 25 mV of vss, and pulls the reference down, so the rising edge comes 5.9 us before inp reaches the trip point measured on the triangle. No false edge follows, and in the channel the comparator sees bp's oscillation of 16 mV to 27 mV peak, far inside that range. In filter mode comp_en is low. Mismatch was not simulated in this bench. With the kit's mismatch parameter the input pair alone gives an offset of about 1.2 mV (one sigma), which moves both trip points together. The model bench runs the comparator in the whole channel under mismatch at every corner.
+The supply current includes the 20 nA drawn out of ibias. Both trip points sit about 1 mV lower than with inn on the pair, because the reference switch takes about 0.8 mV of charge off the 1 pF as it opens. At 300 mV the off reference switch conducts on the negative peaks at ff_hot_low, where inp comes within 25 mV of vss, and pulls the reference down, so the rising edge comes 5.9 us before inp reaches the trip point measured on the triangle. No false edge follows, and in the channel the comparator sees bp's oscillation of 16 mV to 27 mV peak, far inside that range. In filter mode comp_en is low. Mismatch was not simulated in this bench. With the kit's mismatch parameter the input pair alone gives an offset of about 1.2 mV (one sigma), which moves both trip points together. The model bench runs the comparator in the whole core under mismatch, at six samples at tt in sign-off, and a trial run of it at every corner with six samples each calibrated every sample that ran (Design failures, section 4.2).
 
 ## 4 DAC
 

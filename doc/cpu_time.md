@@ -18,12 +18,12 @@ Each bench was timed on 2026-12-24 on the machine that runs CI (8 cores), as one
 | mode | 2 s | 2 s | 2 s | 2 s | none | none set |
 | power | 3 min 31 s | not run, row at tt only | not run | not run | none | 3 min |
 | channel | 7 min 6 s | 5 min 23 s | 6 min 33 s | 5 min 17 s | none | 14 min |
-| model | 1 min 4 s | 1 min 2 s | 1 min 1 s | 59 s | 6, not timed apart | 4 min |
+| model | 1 min 4 s | 1 min 2 s | 1 min 1 s | 59 s | 6, 48 s to 58 s each | 4 min |
 | logic | 48 s | no corner | | | none | 1 min |
 | flow | 1 min 52 s (1 min 33 s of wall time on 2 threads) | no corner | | | none | 10 min |
 | gates | 4 min 23 s | 4 min 34 s | 4 min 0 s | 3 min 56 s | 6, 4 min 23 s to 4 min 43 s each | none set |
 
-The channel bench, the longest, takes at most 7 min 6 s a corner, half of its 14-minute budget and under a quarter of signoff's 30-minute time-out. The power bench runs over its 3-minute budget by 31 s, because the logic's kit cells are simulated with the core. The loop bench is over its half minute only by signoff's extraction of the DDTA. The model, logic and flow benches were timed on 2026-12-25 in the same way (folders build/signoff/cpu_model_CORNER, logic_cases and cpu_flow), after the comparator gained its held reference. The logic and flow benches simulate no corner and run once. The gates bench was timed by the ngspice figure cpu_s that it prints, in the whole sign-off run of section 2. It has no budget in the plan, and at four to five times the minute of the other short benches it stands in signoff/pending.
+The channel bench, the longest, takes at most 7 min 6 s a corner, half of its 14-minute budget and under a quarter of signoff's 30-minute time-out. The power bench runs over its 3-minute budget by 31 s, because the logic's kit cells are simulated with the core. The loop bench is over its half minute only by signoff's extraction of the DDTA. The model, logic and flow benches were timed on 2026-12-25 in the same way (folders build/signoff/cpu_model_CORNER, logic_cases and cpu_flow), after the comparator gained its held reference. The model bench's samples ran one after another on one thread (`signoff sim signoff/wakeband.toml model --corner tt -j 1`, folder build/signoff/cpu_model_samples), and each sample's time is the wall time between the ends of consecutive runs. The logic and flow benches simulate no corner and run once. The gates bench was timed by the ngspice figure cpu_s that it prints, in the whole sign-off run of section 2. It has no budget in the plan, and at four to five times the minute of the other short benches it stands in signoff/pending.
 
 ## 2 Whole run
 

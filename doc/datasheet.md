@@ -122,7 +122,7 @@ From `signoff run signoff/wakeband.toml` on 2026-12-25 (folder build/signoff/wak
 
 <!-- results table: end -->
 
-The noise row is from .noise of the filter in its held state, where nothing switches. Two design targets of the plan are missed while their rows are met. The output noise is 124.8 uV at ff_hot and 136.2 uV at ff_hot_low against a target of 120 uV (limit 150 uV), and the supply power is 1.873 uW at tt against a target of 1.7 uW (limit 2 uW). Both stand in the list of open items.
+The noise row is from .noise of the filter in its held state, where nothing switches. Two design targets of the plan are missed while their rows are met. The output noise is 124.8 uV at ff_hot and 136.2 uV at ff_hot_low against a target of 120 uV (limit 150 uV), and the supply power is 1.873 uW at tt against a target of 1.7 uW (limit 2 uW), in the run named in the table, with the DDTA extracted and the other cells as schematics. Both stand in the list of open items.
 
 ## 5 Calibration
 
@@ -142,7 +142,7 @@ After the kick the logic waits for three comparator edges and then tries each bi
 
 ### 5.2 Timing
 
-The times from enable to ready are listed below for the model's search and for the transistor channel, which runs the RTL in co-simulation with the transistor core (channel bench). Both come from the run of section 4.
+The times from enable to ready are listed below for the model's search and for the transistor channel, which runs the RTL in co-simulation with the transistor core (channel bench). Both come from the run of section 4. The model's figures are the model's, with parameters from block runs of the extracted DDTA and the other cells as schematics, and the channel's are transistor figures of the same netlist.
 
 | Corner | Code, model | Ready, model | Code, channel | Ready, channel | Centre at the channel's code |
 |---|---|---|---|---|---|
@@ -151,7 +151,7 @@ The times from enable to ready are listed below for the model's search and for t
 | ff_hot | 40 | 38.74 ms | 40 | 38.66 ms | 1987.9 Hz |
 | ff_hot_low | 22 | 38.59 ms | 21 | 38.60 ms | 1978.9 Hz |
 
-A calibrate edge after ready runs the search again without the bulk reset and the clamp, so it ends about 1.1 ms sooner than a search from enable.
+A calibrate edge after ready runs the search again without the bulk reset and the clamp, so it ends about 1.1 ms sooner than a search from enable (Calibration logic, section 3.5, from the cases run on the RTL in Icarus).
 
 ### 5.3 Special cases
 
