@@ -83,24 +83,28 @@ set num_threads = 1
 save v(vin) v(bp) v(ready) v(timer) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(xtop.xcore.xddtaa.dbp) v(xtop.xcore.xddtaa.dbn) v(xtop.xcore.xddtaa.tbp) v(xtop.xcore.xddtaa.tbn)
 + v(xtop.xcore.xddtab.dbp) v(xtop.xcore.xddtab.dbn) v(xtop.xcore.xddtab.tbp) v(xtop.xcore.xddtab.tbn)
-+ v(xtop.comp) v(xtop.osc) v(xtop.rst)
++ v(xtop.comp) v(xtop.osc) v(xtop.rst) v(xtop.comp_en) v(xtop.xcore.xcmp.ref)
 stop when v(timer) > 10.6m
 tran 2u 60m uic
 
 * ----------------------------------------------------------------------------
 * Ready and code
 * ----------------------------------------------------------------------------
-* The run stops at the limit, so a search that ends late leaves ready_ms
-* unmeasured and every figure below fails.
-meas tran t_ready when v(ready) = half rise = 1
+* The run stops at the limit. A search that ends with ready low prints
+* ready_high = 0 and nothing after it, so every figure read from ready's
+* time fails as unmeasured.
 let code = (v(code0)[length(time) - 1]  gt half) + 2 * (v(code1)[length(time) - 1]  gt half)
 +        + 4 * (v(code2)[length(time) - 1]  gt half) + 8 * (v(code3)[length(time) - 1]  gt half)
 +        + 16 * (v(code4)[length(time) - 1]  gt half) + 32 * (v(code5)[length(time) - 1]  gt half)
 let ready_end = v(ready)[length(time) - 1]
+let ready_high = ready_end gt half
+echo "code = $&code"
+echo "ready_high = $&ready_high"
+if ready_high
+meas tran t_ready when v(ready) = half rise = 1
 let ready_ms = 1000 * (t_ready - t_enable)
 echo "ready_ms = $&ready_ms"
 echo "ready_end_v = $&ready_end"
-echo "code = $&code"
 
 * ----------------------------------------------------------------------------
 * Floating bulks after ready
@@ -132,6 +136,7 @@ echo "bulk_drift_worst_mv = $&drift_worst"
 * counted from ready, whose time goes to its own table.
 echo " t_ready" > channel_ready.dat
 echo " $&t_ready" >> channel_ready.dat
+end
 linearize v(vin) v(bp) v(ready)
 set wr_singlescale
 set wr_vecnames

@@ -29,14 +29,17 @@ xbufen    en    cen   vdd   vss   sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* inp is vcm plus a triangle and a sine, each switched in by the run below,
-* through the 100 kOhm of a follower output. inn sits at vcm. The reference
-* follows inp while the comparator is off, so the operating point is taken
-* with enable low, and every input starts after enable. The triangle starts
-* from 30 mV below vcm so that the latch starts low.
+* inp is vcm plus a triangle, a sine and a ramp, each switched in by the
+* runs below, through the 100 kOhm of a follower output. inn sits at vcm.
+* The reference follows inp while the comparator is off, so the operating
+* point is taken with enable low, and every input starts after enable. The
+* triangle starts from 30 mV below vcm so that the latch starts low. Trip
+* points and crossings are read on inp less the reference, which is what
+* the pair compares.
 vcm       cm    0     {vsupply / 2}
 vtri      tri   cm    dc 0 pwl(0 0 25u 0 60u -30m 1m 30m 2m -30m)
-vsine     sig   tri   dc 0 sin(0 0 1.4k 0 0 -90)
+vsine     sine  tri   dc 0 sin(0 0 1.4k 0 0 -90)
+vramp     sig   sine  dc 0 pwl(0 0 1 0)
 rinp      sig   inp   100k
 rinn      cm    inn   100k
 
@@ -55,12 +58,13 @@ let half = v(vdd)[0] / 2
 let mid = v(cm)[0]
 meas tran supply_off find vmcomp#branch at=15u
 meas tran out_off find v(out) at=15u
-meas tran trip_up find v(inp) when v(out)=half rise=1
-meas tran trip_down find v(inp) when v(out)=half fall=1
+let diff = v(inp) - v(xcomp.ref)
+meas tran trip_up find diff when v(out)=half rise=1 td=0.1m
+meas tran trip_down find diff when v(out)=half fall=1 td=0.1m
 meas tran supply_high find vmcomp#branch at=1m
 meas tran supply_low find vmcomp#branch at=1.99m
-let hys_up = trip_up - mid
-let hys_down = trip_down - mid
+let hys_up = trip_up
+let hys_down = trip_down
 echo "result supply_off = $&supply_off"
 echo "result out_off = $&out_off"
 echo "result hys_up = $&hys_up"
@@ -81,9 +85,10 @@ let up_level = tran1.trip_up
 let down_level = tran1.trip_down
 let low10 = v(vdd)[0] * 0.1
 let high90 = v(vdd)[0] * 0.9
-meas tran cross_up when v(inp)=up_level rise=1 td=0.5m
+let diff = v(inp) - v(xcomp.ref)
+meas tran cross_up when diff=up_level rise=1 td=0.5m
 meas tran edge_up when v(out)=half rise=1 td=0.5m
-meas tran cross_down when v(inp)=down_level fall=1 td=0.2m
+meas tran cross_down when diff=down_level fall=1 td=0.2m
 meas tran edge_down when v(out)=half fall=1 td=0.2m
 meas tran out_high max v(out) from=0.1m to=0.35m
 meas tran out_low min v(out) from=0.45m to=0.7m
@@ -112,9 +117,10 @@ tran 1u 0.93m 0.1m 1u
 let half = v(vdd)[0] / 2
 let up_level = tran1.trip_up
 let down_level = tran1.trip_down
-meas tran cross_up when v(inp)=up_level rise=1 td=0.3m
+let diff = v(inp) - v(xcomp.ref)
+meas tran cross_up when diff=up_level rise=1 td=0.3m
 meas tran edge_up when v(out)=half rise=1 td=0.3m
-meas tran cross_down when v(inp)=down_level fall=1
+meas tran cross_down when diff=down_level fall=1
 meas tran edge_down when v(out)=half fall=1
 let delay_rise = edge_up - cross_up
 let delay_fall = edge_down - cross_down
@@ -131,6 +137,33 @@ echo "result delay_rise_300mv = $&delay_rise"
 echo "result delay_fall_300mv = $&delay_fall"
 echo "result edges_up_300mv = $&edges_up"
 echo "result edges_down_300mv = $&edges_down"
+
+* ----------------------------------------------------------------------------
+* Small oscillation on a drifting centre: 6 mV at 2 kHz on 10 mV in 20 ms
+* ----------------------------------------------------------------------------
+* The centre moves as bp's does after the bulk release at the slow corners,
+* and the amplitude is below the smallest oscillation on bp under mismatch.
+* Each rising edge must fall in the twenty periods from one positive peak of
+* the sine to the twentieth after it, and each falling edge in the twenty
+* from a negative peak, once each, so a missed or a double edge shows
+* whatever the phase at which the drift puts the edges.
+alter @vsine[sin] = [ 0 6m 2k 30u 0 0 ]
+alter @vramp[pwl] = [ 0 0 30u 0 20.03m 10m ]
+tran 1u 10.5m 0.1m 1u
+let half = v(vdd)[0] / 2
+let above = v(out) gt half
+let count = length(above)
+let steps = above[1,count - 1] - above[0,count - 2]
+let times = time[1,count - 1]
+let rising = (steps gt 0.5) * (times gt 0.155m) * (times lt 10.155m)
+let falling = (steps lt -0.5) * (times gt 0.405m) * (times lt 10.405m)
+let edges_up = mean(rising) * length(rising)
+let edges_down = mean(falling) * length(falling)
+let diff = v(inp) - v(xcomp.ref)
+meas tran ref_lag avg diff from=5.155m to=10.155m
+echo "result ref_lag_drift = $&ref_lag"
+echo "result edges_up_drift = $&edges_up"
+echo "result edges_down_drift = $&edges_down"
 .endc
 
 .end

@@ -6,18 +6,21 @@
 set -euo pipefail
 
 # Usage
-#   char/run_block.sh DECK CORNER [mismatch]
+#   char/run_block.sh DECK CORNER [mismatch [SEED]]
 #   DECK     bias_tb, comparator_tb, dac_tb, mode_tb, dac_bit_mismatch or
 #            bulk_device, the deck char/DECK.sp
 #   CORNER   tt, ss_cold, ff_hot or ff_hot_low, or signoff
+# SEED fixes ngspice's random seed for the mismatch draw, and the run goes
+# to CORNER-mismatch-SEED; without it ngspice seeds from the clock.
 # The run goes to build/char/DECK/CORNER, or under $CHAR_RUNS when it is set.
 # As a signoff command bench, with CORNER signoff, the run goes to
 # $SIGNOFF_DIR and takes its corner from $SIGNOFF_HEADER and the cell DECK
 # less its _tb from $SIGNOFF_NETLIST.
-usage="usage: char/run_block.sh DECK CORNER [mismatch]"
+usage="usage: char/run_block.sh DECK CORNER [mismatch [SEED]]"
 deck=${1:?$usage}
 corner=${2:?$usage}
 variant=${3:-}
+seed=${4:-}
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -49,7 +52,7 @@ case $variant in
     "")       ;;
     mismatch)
         [ "$corner" != signoff ] || { echo "run_block.sh: no mismatch under signoff" >&2; exit 2; }
-        mos=${mos}_mismatch; run=$run-mismatch ;;
+        mos=${mos}_mismatch; run=$run-mismatch${seed:+-$seed} ;;
     *) echo "run_block.sh: unknown variant $variant" >&2; exit 2 ;;
 esac
 
@@ -71,6 +74,9 @@ else
     ln -s "$root/cells" "$run/cells"
 fi
 cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run/"
+case $seed in
+    *[!0-9]*) echo "run_block.sh: seed must be a whole number" >&2; exit 2 ;;
+esac
 cp "$root/char/$deck.sp" "$run/"
 
 # Corner header
@@ -92,6 +98,9 @@ else
 .param tcelsius = $temp
 .temp $temp
 INC
+    if [ -n "$seed" ]; then
+        echo ".option seed = $seed" >> "$run/corner.inc"
+    fi
 fi
 
 # Simulation

@@ -10,10 +10,10 @@ the plan, working concrete cases step by step. The table below holds each findin
 with its failing case, its severity, the fix taken and the test or run that
 covers it. Entries R1 to R11 come from the review of the first plan,
 entries C1 to C5 from the second review of the plan, entries R12 to R22
-from the review of the first cut, and entry R23 from the review of the
-comparator change that the model bench led to. A run named as still to come is listed in
-signoff/pending. Figures named without a folder are from the sign-off run of
-section 2.
+from the review of the first cut, and entries R23 and R24 from the reviews
+of the comparator changes that the model and channel benches led to. A run
+named as still to come is listed in signoff/pending. Figures named without
+a folder are from the sign-off run of section 2.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,7 @@ section 2.
      - Blocks noise
      - Budget kept at ff_hot_low, mirrors long; see R13 for the second
        cut.
-     - The noise row at every corner: 136.2 uV at ff_hot_low, the worst
+     - The noise row at every corner: 136.6 uV at ff_hot_low, the worst
        corner, against 150 uV (noise).
    * - R4
      - Tails and the iset diodes were left out of the power table.
@@ -58,7 +58,7 @@ section 2.
      - Every damping term on X1: the loss, and in oscillator mode a
        saturating negative conductance whose tail is copied from Iset
        (R12).
-     - Project row osc_offset at every corner: -0.31% to +0.42% from the
+     - Project row osc_offset at every corner: -0.34% to +0.13% from the
        design value of -3.15% (osc).
    * - R6
      - The clock gate freezes the calibrate synchroniser after ready.
@@ -82,7 +82,7 @@ section 2.
      - Costs f0 margin
      - Bulks reset at every enable and released after vcm, X1 and X2
        settle.
-     - Startup bench (0.80 ms at worst, ss_cold), the channel bench's
+     - Startup bench (0.81 ms at worst, ss_cold), the channel bench's
        print of each bulk's drift over the 10 ms after ready, and the
        released bench, which reads the centre from the just-released state
        (R14).
@@ -111,8 +111,8 @@ section 2.
      - iref is specified proportional to absolute temperature, and every
        bench draws a PTAT sink.
      - Project row temperature_hold (hold bench): the code found at 27 C,
-       held at 0 C and 70 C, puts the centre at 1953 Hz at worst
-       (ss_cold), inside 1920 Hz to 2080 Hz.
+       held at 0 C and 70 C, puts the centre at 1964 Hz at worst
+       (tt), inside 1920 Hz to 2080 Hz.
    * - C2
      - The channel row passes when the transistor search picks a code 17%
        off, because the burst gain barely moves.
@@ -162,8 +162,8 @@ section 2.
        mode, adds a negative conductance that saturates. It compares X1
        with a reference held at X1's own DC. TA B and the plates on X2 do
        not change between the modes.
-     - Rows osc_offset (-0.31% to +0.42% at the four corners) and
-       osc_offset_mismatch (-0.11% to +0.68% over 6 samples) against
+     - Rows osc_offset (-0.34% to +0.13% at the four corners) and
+       osc_offset_mismatch (-0.09% to +0.69% over 6 samples) against
        ±1.0% (osc, ss_cold included).
    * - R13
      - Noise of 401 uV to 587 uV against 150 uV, from mirror flicker,
@@ -173,7 +173,7 @@ section 2.
        TA B's current, the DDA B bias doubled, mirrors of ten times the
        area in weak inversion, a filtered vcm for the plates that never
        switch.
-     - Row noise: 105.1 uV to 136.2 uV at the four corners (noise, with
+     - Row noise: 105.3 uV to 136.6 uV at the four corners (noise, with
        each block's contribution and flicker share). The design target of
        120 uV is missed at ff_hot and ff_hot_low; see the design failure
        notes.
@@ -192,8 +192,8 @@ section 2.
      - Blocks the hold over temperature and supply
      - iref is PTAT, and the rows read the drift from the released state
        at the held code.
-     - Rows temperature_hold (1953 Hz to 1984 Hz) and supply_hold
-       (1977 Hz to 1990 Hz), both within 1920 Hz to 2080 Hz (hold).
+     - Rows temperature_hold (1964 Hz to 1982 Hz) and supply_hold
+       (1979 Hz to 2011 Hz), both within 1920 Hz to 2080 Hz (hold).
    * - R16
      - The channel bench at ss_cold ran past the 30-minute time-out on a
        CI-class machine, and CI took 37 minutes.
@@ -210,7 +210,7 @@ section 2.
        its small plate weight sets an integrator's DC. TA B's weight went
        to 0.90, TA A's to 0.60, the TA inputs and mirrors grew (design
        failure notes, section 2.16).
-     - Row thd_mismatch: 0.41% to 0.53% over 6 samples (thd).
+     - Row thd_mismatch: 0.42% to 0.53% over 6 samples (thd).
    * - R18
      - A diode clamp's current changes by a factor of 400 to 2000 over the
        corners, so it either stops the oscillator at ff_hot or lets it
@@ -218,18 +218,18 @@ section 2.
      - Blocks osc_startup and f0_cal
      - The integrator clamps are gone. The amplitude is set by the
        saturating negative conductance of R12.
-     - Row osc_compliance: at least 108 mV inside the compliance of X1,
+     - Row osc_compliance: at least 107 mV inside the compliance of X1,
        X2 and bp (ff_hot_low) against 100 mV (osc).
    * - R19
      - The weights b = c = a = 0.45 make X2 swing twice as far as X1.
      - Blocks thd and the oscillator at 0.65 V
      - a = Q·c, with C2 at 1.13 times C1 for TA B's weight of 0.90.
-     - Row thd at ss_cold (0.64%) and the headroom print of the thd bench.
+     - Row thd at ss_cold (0.67%) and the headroom print of the thd bench.
    * - R20
      - Moderate inversion does not fit the stack into 0.65 V at ss_cold.
      - Costs noise margin
      - Tails and loads in weak inversion.
-     - Row noise at ss_cold (105.1 uV) and the headroom print of the thd
+     - Row noise at ss_cold (105.3 uV) and the headroom print of the thd
        bench.
    * - R21
      - A count of both clock edges does not halve the quantisation.
@@ -257,21 +257,27 @@ section 2.
        had no count. The TAs' offsets move bp's mean by several
        millivolts against an amplitude of 16 mV.
      - Blocks calibration under mismatch
-     - The comparator compares bp with a level held from bp itself. An
-       nfet switch joins the reference input to bp while the comparator
-       is off, a 1 pF MIM capacitor to vcm holds it once enabled, and a
-       pfet pseudo-resistor from bp keeps it on bp's mean.
+     - The comparator compares bp with a reference taken from bp itself,
+       in the form that R24 gives.
      - Rows f0_cal, f0_cal_mismatch, channel and channel_centre (model
        and channel benches). In a trial run of the model bench with six
        samples at every corner, cut short before some samples at ff_hot
        and ff_hot_low had run, every sample that ran calibrated, those
        at ss_cold to 1990 Hz to 2013 Hz (design failure notes, section
        4.2).
+   * - R24
+     - Searches ended with ready low at ss, 0.65 V, 70 C and in two of
+       five ss_cold mismatch samples: bp's swing fell within the trips.
+     - Blocks calibration
+     - Reference tracks bp; hysteresis 2 mV.
+     - Crossing rows channel_ready, channel_centre_mismatch,
+       comparator_edges_drift.
 
 2 Run
 =====
 
 The failing cases quote the runs of the cut in which they were found, on
 the schematic. The figures of the test or run column are from `signoff run
-signoff/wakeband.toml` on 2026-12-25 (folder build/signoff/wakeband), with
-the DDTA extracted from its layout and the other cells as schematics.
+signoff/wakeband.toml` on 2026-12-25 with the comparator's tracking
+reference (folder build/signoff/wakeband), with the DDTA extracted from its
+layout and the other cells as schematics.

@@ -4,8 +4,12 @@
 
 CROSSINGS_CONFIG  := char/crossings.toml
 CROSSINGS_ROWS    := signoff/wakeband.limits.toml signoff/wakeband.toml $(CROSSINGS_CONFIG)
-CROSSINGS_CORNERS := ss_cold_capwcs ff_hot_capbcs ff_hot_low_capwcs ss_cold_high sf_cold fs_hot
+CROSSINGS_CORNERS := ss_cold_capwcs ff_hot_capbcs ff_hot_low_capwcs ss_hot_low_wcs ss_cold_high sf_cold fs_hot
 CROSSINGS_BENCHES := loop mode comparator ac startup osc
+# Whole searches: the channel at the slow, hot, low-supply crossing, and at
+# ss_cold with the mismatch samples of its rows. Each entry is a run folder
+# name, a corner and the number of samples, or rows for those of the rows.
+CROSSINGS_CHANNEL := channel_ss_hot_low_wcs:ss_hot_low_wcs:0 channel_ss_cold_mismatch:ss_cold:rows
 CROSSINGS_RUNS    := $(BUILD)/crossings
 CROSSINGS_JOBS    := 3
 
@@ -72,8 +76,9 @@ endef
 # Runs
 # ----------------------------------------------------------------------------
 # Three corners run at a time, each on one core in its own folder, so the
-# whole run takes three cores. A corner whose signoff run exits non-zero or
-# leaves no table counts as failed, and the target exits 1 after the summary.
+# whole run takes three cores. The channel runs follow, the mismatch one on
+# three cores. A run whose signoff exits non-zero or leaves no table counts
+# as failed, and the target exits 1 after the summary.
 
 crossings: export CROSSINGS_TABLE := $(value crossings_table)
 crossings: logic layout
@@ -85,9 +90,18 @@ crossings: logic layout
 	        --out $(CROSSINGS_RUNS)/CORNER > $(CROSSINGS_RUNS)/logs/CORNER.log 2>&1; \
 	    code=$$?; echo $$code > $(CROSSINGS_RUNS)/logs/CORNER.exit; \
 	    echo "== CORNER: signoff sim exit $$code"'; \
+	for entry in $(CROSSINGS_CHANNEL); do \
+	    run=$${entry%%:*}; rest=$${entry#*:}; corner=$${rest%%:*}; samples=$${rest#*:}; \
+	    if [ "$$samples" = rows ]; then option=""; else option="--samples $$samples"; fi; \
+	    signoff sim $(CROSSINGS_CONFIG) channel --corner $$corner $$option -j $(CROSSINGS_JOBS) \
+	        --out $(CROSSINGS_RUNS)/$$run > $(CROSSINGS_RUNS)/logs/$$run.log 2>&1; \
+	    code=$$?; echo $$code > $(CROSSINGS_RUNS)/logs/$$run.exit; \
+	    echo "== $$run: signoff sim exit $$code"; \
+	done; \
 	seconds=$$(( $$(date +%s) - start )); \
+	runs="$(CROSSINGS_CORNERS) $(foreach entry,$(CROSSINGS_CHANNEL),$(firstword $(subst :, ,$(entry))))"; \
 	tables=""; \
-	for corner in $(CROSSINGS_CORNERS); do \
+	for corner in $$runs; do \
 	    table=$(CROSSINGS_RUNS)/$$corner/spec/table.md; \
 	    if [ -f $$table ]; then tables="$$tables $$table"; fi; \
 	done; \
@@ -97,7 +111,7 @@ crossings: logic layout
 	    failed=0; \
 	    awk "$$CROSSINGS_TABLE" $(CROSSINGS_ROWS) $$tables || failed=1; \
 	    echo; \
-	    for corner in $(CROSSINGS_CORNERS); do \
+	    for corner in $$runs; do \
 	        code=$$(cat $(CROSSINGS_RUNS)/logs/$$corner.exit 2>/dev/null || echo none); \
 	        if [ ! -f $(CROSSINGS_RUNS)/$$corner/spec/table.md ]; then \
 	            echo "**FAIL** $$corner: no table, see $(CROSSINGS_RUNS)/logs/$$corner.log"; failed=1; \
@@ -105,7 +119,7 @@ crossings: logic layout
 	            echo "**FAIL** $$corner: signoff sim exit $$code, see $(CROSSINGS_RUNS)/logs/$$corner.log"; failed=1; \
 	        fi; \
 	    done; \
-	    echo "Wall time $$((seconds / 60)) min $$((seconds % 60)) s for $(words $(CROSSINGS_CORNERS)) corners."; \
+	    echo "Wall time $$((seconds / 60)) min $$((seconds % 60)) s for $(words $(CROSSINGS_CORNERS)) corners and $(words $(CROSSINGS_CHANNEL)) channel runs."; \
 	    if [ $$failed -eq 0 ]; then echo "Every row met at every crossing corner."; else echo "CROSSINGS FAIL"; fi; \
 	    exit $$failed \
 	) > $(CROSSINGS_RUNS)/summary.md; \

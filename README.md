@@ -38,25 +38,25 @@ From `signoff run signoff/wakeband.toml` on 2026-12-25 (folder build/signoff/wak
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency after calibration, extracted DDTA, code from the model's search | at least 1920, at most 2080 | 2016.5 | Hz | ff_hot_low | 1998.7 | 2016.5 | met on the schematic | extracted DDTA, other cells schematic, code of the model's search |
-| Centre frequency after calibration under mismatch | at least 1920, at most 2080 | 1985.8 | Hz | tt sample 6 | 1985.8 | 1998.5 | met on the schematic | extracted DDTA, other cells schematic, code of the model's search |
-| Centre frequency before trim, at the reset code (reported) | no limit | 1981.9 | Hz | tt | 1748.5 | 2206.5 | measured on the schematic (stretch) | extracted DDTA, other cells schematic |
-| Model against transistors on centre frequency, worst of every code | at most 2 | 0.839 | % | ff_hot_low | 0.013 | 0.839 | met on the schematic | model against extracted DDTA |
+| Centre frequency after calibration, extracted DDTA, code from the model's search | at least 1920, at most 2080 | 2015 | Hz | ff_hot_low | 1997 | 2015 | met on the schematic | extracted DDTA, other cells schematic, code of the model's search |
+| Centre frequency after calibration under mismatch | at least 1920, at most 2080 | 1983.4 | Hz | tt sample 6 | 1983.4 | 2013.2 | met on the schematic | extracted DDTA, other cells schematic, code of the model's search |
+| Centre frequency before trim, at the reset code (reported) | no limit | 1980.5 | Hz | tt | 1747.3 | 2204.3 | measured on the schematic (stretch) | extracted DDTA, other cells schematic |
+| Model against transistors on centre frequency, worst of every code | at most 2 | 0.838 | % | ff_hot_low | 0.014 | 0.838 | met on the schematic | model against extracted DDTA |
 | Calibration done after enable, model | at most 40 | 39.531 | ms | tt | 37.822 | 39.531 | met on the schematic (stretch) | model |
-| Band-pass gain at centre | at least -1.5, at most 1.5 | 0.59341 | dB | tt | -0.13683 | 0.59341 | met on the schematic | extracted DDTA, other cells schematic |
-| Band-pass gain at centre under mismatch | at least -1.5, at most 1.5 | 0.66332 | dB | tt sample 8 | 0.56464 | 0.66332 | met on the schematic | extracted DDTA, other cells schematic |
-| Band-pass output noise, 200 Hz to 20 kHz, from .noise | at most 150 | 136.17 | uV | ff_hot_low | 105.11 | 136.17 | met on the schematic | extracted DDTA, other cells schematic |
-| THD of the band-pass output, 200 mVpp input at 2 kHz | at most 1 | 0.6361 | % | ss_cold | 0.41915 | 0.6361 | met on the schematic | extracted DDTA, other cells schematic |
-| THD under mismatch | at most 1 | 0.528 | % | tt sample 3 | 0.41369 | 0.528 | met on the schematic | extracted DDTA, other cells schematic |
-| Dynamic range, 1%-THD input over integrated noise, typical | at least 55 | 60.04 | dB | tt | 60.04 | 60.04 | met on the schematic (stretch) | extracted DDTA, other cells schematic |
+| Band-pass gain at centre | at least -1.5, at most 1.5 | 0.68085 | dB | tt | -0.046166 | 0.68085 | met on the schematic | extracted DDTA, other cells schematic |
+| Band-pass gain at centre under mismatch | at least -1.5, at most 1.5 | 0.72768 | dB | tt sample 8 | 0.6635 | 0.72768 | met on the schematic | extracted DDTA, other cells schematic |
+| Band-pass output noise, 200 Hz to 20 kHz, from .noise | at most 150 | 136.6 | uV | ff_hot_low | 105.31 | 136.6 | met on the schematic | extracted DDTA, other cells schematic |
+| THD of the band-pass output, 200 mVpp input at 2 kHz | at most 1 | 0.66753 | % | ss_cold | 0.42324 | 0.66753 | met on the schematic | extracted DDTA, other cells schematic |
+| THD under mismatch | at most 1 | 0.53063 | % | tt sample 3 | 0.41733 | 0.53063 | met on the schematic | extracted DDTA, other cells schematic |
+| Dynamic range, 1%-THD input over integrated noise, typical | at least 55 | 60.046 | dB | tt | 60.046 | 60.046 | met on the schematic (stretch) | extracted DDTA, other cells schematic |
 | Supply power in filter mode, logic included | at most 2 | 1.8732 | uW | tt | 1.8732 | 1.8732 | met on the schematic | extracted DDTA, other cells schematic, logic as kit cells |
-| Oscillator reaches 90% of its final amplitude after enable | at most 20 | 4.3236 | periods | ff_hot | 4.2738 | 4.3236 | met on the schematic | extracted DDTA, other cells schematic |
-| Oscillator start-up under mismatch | at most 20 | 5.2759 | periods | tt sample 3 | 3.292 | 5.2759 | met on the schematic | extracted DDTA, other cells schematic |
-| 2 kHz burst through the self-calibrated channel, typical | at least -1.5, at most 1.5 | 0.42122 | dB | tt | 0.42122 | 0.42122 | met on the schematic | extracted DDTA, other cells schematic, logic RTL |
-| 2 kHz burst through the self-calibrated channel | at least -1.5, at most 1.5 | 0.42122 | dB | tt | -0.30001 | 0.42122 | met on the schematic | extracted DDTA, other cells schematic, logic RTL |
+| Oscillator reaches 90% of its final amplitude after enable | at most 20 | 4.3089 | periods | ff_hot | 4.2656 | 4.3089 | met on the schematic | extracted DDTA, other cells schematic |
+| Oscillator start-up under mismatch | at most 20 | 5.2423 | periods | tt sample 3 | 3.2913 | 5.2423 | met on the schematic | extracted DDTA, other cells schematic |
+| 2 kHz burst through the self-calibrated channel, typical | at least -1.5, at most 1.5 | 0.50194 | dB | tt | 0.50194 | 0.50194 | met on the schematic | extracted DDTA, other cells schematic, logic RTL |
+| 2 kHz burst through the self-calibrated channel | at least -1.5, at most 1.5 | 0.50194 | dB | tt | -0.22224 | 0.50194 | met on the schematic | extracted DDTA, other cells schematic, logic RTL |
 | Phase margin of the DDA follower loop | at least 45 | 65.693 | deg | tt | 65.693 | 72.217 | met | extracted DDTA |
 | Phase margin of the DDA follower loop under mismatch | at least 45 | 65.133 | deg | tt sample 9 | 65.133 | 66.154 | met | extracted DDTA |
-| Supply ramp to every floating bulk and output within 5 mV of its operating point | at most 5 | 0.79585 | ms | ss_cold | 0.52668 | 0.79585 | met on the schematic | extracted DDTA, other cells schematic |
+| Supply ramp to every floating bulk and output within 5 mV of its operating point | at most 5 | 0.80656 | ms | ss_cold | 0.54105 | 0.80656 | met on the schematic | extracted DDTA, other cells schematic |
 | Calibration logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | model, with the logic RTL |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | model, with the logic RTL |
 | Worst setup or hold slack, slow Liberty, 5% derate | at least 0 | 0.2741 | ns | tt | 0.2741 | 0.2741 | met | routed logic, kit Liberty |
@@ -64,13 +64,13 @@ From `signoff run signoff/wakeband.toml` on 2026-12-25 (folder build/signoff/wak
 | Routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic, kit Liberty |
 | Mode gate on-resistance at mid-supply, worst gate | at most 1000000 | 1.4356e+05 | Ohm | ss_cold | 21446 | 1.4356e+05 | met on the schematic | schematic |
 | Mode gate off-resistance, worst gate | at least 3.5e+08 | 6.9024e+09 | Ohm | ff_hot | 6.9024e+09 | 4.855e+11 | met on the schematic | schematic |
-| Centre frequency at the code the transistor channel picked | at least 1920, at most 2080 | 1968.2 | Hz | ss_cold | 1968.2 | 1987.9 | met on the schematic | extracted DDTA, other cells schematic, logic RTL |
-| Oscillator-to-filter frequency offset, from its design value | at least -1, at most 1 | 0.41924 | % | ff_hot | -0.3109 | 0.41924 | met on the schematic | extracted DDTA, other cells schematic |
-| Oscillator-to-filter frequency offset under mismatch, from its design value | at least -1, at most 1 | 0.67728 | % | tt sample 6 | -0.11229 | 0.67728 | met on the schematic | extracted DDTA, other cells schematic |
-| AC centre at the trim against the centre read from the released state | at least -0.3, at most 0.3 | 0.048399 | % | ff_hot_low | -0.033262 | 0.048399 | met on the schematic | extracted DDTA, other cells schematic |
-| Oscillator swing inside the compliance of X1, X2 and bp, least margin | at least 100 | 108.36 | mV | ff_hot_low | 108.36 | 167.32 | met on the schematic | extracted DDTA, other cells schematic |
-| Centre at 0 C and 70 C with the code found at 27 C held, worst | at least 1920, at most 2080 | 1965.5 | Hz | tt | 1965.5 | 1983.4 | met on the schematic | extracted DDTA, other cells schematic |
-| Centre at 0.65 V and 0.75 V with the code found at the corner's supply held, worst | at least 1920, at most 2080 | 1980.1 | Hz | tt | 1980.1 | 2011.9 | met on the schematic | extracted DDTA, other cells schematic |
+| Centre frequency at the code the transistor channel picked | at least 1920, at most 2080 | 1966 | Hz | ss_cold | 1966 | 1984.5 | met on the schematic | extracted DDTA, other cells schematic, logic RTL |
+| Oscillator-to-filter frequency offset, from its design value | at least -1, at most 1 | -0.33959 | % | ff_hot_low | -0.33959 | 0.12617 | met on the schematic | extracted DDTA, other cells schematic |
+| Oscillator-to-filter frequency offset under mismatch, from its design value | at least -1, at most 1 | 0.68994 | % | tt sample 6 | -0.08861 | 0.68994 | met on the schematic | extracted DDTA, other cells schematic |
+| AC centre at the trim against the centre read from the released state | at least -0.3, at most 0.3 | 0.049123 | % | ff_hot_low | -0.029371 | 0.049123 | met on the schematic | extracted DDTA, other cells schematic |
+| Oscillator swing inside the compliance of X1, X2 and bp, least margin | at least 100 | 106.86 | mV | ff_hot_low | 106.86 | 167.2 | met on the schematic | extracted DDTA, other cells schematic |
+| Centre at 0 C and 70 C with the code found at 27 C held, worst | at least 1920, at most 2080 | 1964.1 | Hz | tt | 1964.1 | 1982 | met on the schematic | extracted DDTA, other cells schematic |
+| Centre at 0.65 V and 0.75 V with the code found at the corner's supply held, worst | at least 1920, at most 2080 | 1978.8 | Hz | tt | 1978.8 | 2010.5 | met on the schematic | extracted DDTA, other cells schematic |
 | Routed logic on kit cells, outputs off their reset level 20 us after enable falls | at most 0 | 0 | outputs | tt | 0 | 0 | met | routed logic as kit cells |
 | Routed logic on kit cells, outputs and gated clocks between 10% and 90% of the supply at four sample times | at most 0 | 0 | samples | tt | 0 | 0 | met | routed logic as kit cells |
 | Routed logic on kit cells, gclk and fclk edges with the gate shut and with clk stopped | at most 0 | 0 | edges | tt | 0 | 0 | met | routed logic as kit cells |
@@ -84,9 +84,9 @@ From `signoff run signoff/wakeband.toml` on 2026-12-25 (folder build/signoff/wak
 
 <!-- results table: end -->
 
-Two design targets of the architecture are missed while their rows are met: the noise target of 120 uV at ff_hot (124.8 uV) and ff_hot_low (136.2 uV), and the power target of 1.7 uW (1.873 uW at tt), in the run of the table, extracted DDTA and schematic cells. Both stand in signoff/pending. The DDTA alone is signed off by `signoff run signoff/ddta.toml` (DRC, LVS, extraction and its stability row); see the drawn DDTA note.
+Two design targets of the architecture are missed while their rows are met: the noise target of 120 uV at ff_hot (125.3 uV) and ff_hot_low (136.6 uV), and the power target of 1.7 uW (1.873 uW at tt), in the run of the table, extracted DDTA and schematic cells. Both stand in signoff/pending. The DDTA alone is signed off by `signoff run signoff/ddta.toml` (DRC, LVS, extraction and its stability row); see the drawn DDTA note.
 
-In the same run the channel bench at typical, with the extracted DDTA and the RTL co-simulated, reaches ready 39.52 ms after enable with code 27, passes the 2 kHz burst at +0.42 dB, and puts the centre at 1976.7 Hz at that code. The plot below was drawn by tools/plot_channel.gp from that bench's data at typical (spec/channel/tt of the same run). `make channel` runs the same bench on its own and redraws it.
+In the same run the channel bench at typical, with the extracted DDTA and the RTL co-simulated, reaches ready 39.52 ms after enable with code 27, passes the 2 kHz burst at +0.50 dB, and puts the centre at 1974.8 Hz at that code. The plot below was drawn by tools/plot_channel.gp from that bench's data at typical (spec/channel/tt of the same run). `make channel` runs the same bench on its own and redraws it.
 
 ![Calibration and burst at typical](doc/channel_burst.png)
 
@@ -127,7 +127,7 @@ After a sign-off run the datasheet's curves and its results table, which is also
     tclsh tools/datasheet_table.tcl --run build/signoff/wakeband --config signoff/wakeband.toml \
         --date YYYY-MM-DD --into doc/datasheet.md --into README.md
 
-`make crossings` runs each block's shortest bench at six crossings of the specification's ranges, outside CI (crossing corners note). CI runs .ci/run, which builds the logic, the model, the flow and the layout, runs `make test` and both sign-off runs, and prints signoff/pending.
+`make crossings` runs each block's shortest bench at seven crossings of the specification's ranges, and the whole search at the slow, hot, low-supply crossing and under mismatch at ss_cold, outside CI (crossing corners note). `make comparator-mismatch` runs the comparator's block bench under the kit's mismatch with 24 fixed seeds (block notes, section 3.4). CI runs .ci/run, which builds the logic, the model, the flow and the layout, runs `make test` and both sign-off runs, and prints signoff/pending.
 
 ## 4 Tools
 
@@ -148,6 +148,6 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with 
 | doc/flow.md | The logic through the stock OpenROAD flow |
 | doc/benches.md | Filter benches, with the released-state comparison, the held centre, the oscillator and the channel |
 | doc/layout.md | Drawn DDTA, its sign-off and the own rule check |
-| doc/crossings.md | Block benches at the crossings of the specification's ranges |
+| doc/crossings.md | Block benches and the whole search at the crossings of the specification's ranges |
 | doc/failures.md | Design failures met, with cause and fix |
 | doc/cpu_time.md | CPU time of every bench at every corner, and the whole run |

@@ -4,7 +4,7 @@
 
 The filter benches judge the channel in filter mode and in oscillator mode: the DDA follower loop, start-up from a supply ramp, the centre read from the released state, the centre held over temperature and supply, the oscillator, integrated output noise, THD, dynamic range, supply power and the whole self-calibrating channel. Each is a plain ngspice deck under benches/ that instantiates the core (or, for the loop, the DDTA alone) from its cell files, feeds it from {vdd} and prints its figures as lines of the form `name = number`. The sign-off tool supplies the corner's model sections, the temperature, vdd and the leaf cells, with the DDTA extracted from its layout. Tone, THD, gain, start-up and dynamic-range figures are computed from the decks' tables by tcl/post.tcl, and the noise breakdown by tcl/noise_breakdown.tcl.
 
-Every figure in this note comes from the sign-off run `signoff run signoff/wakeband.toml` of 2026-12-24 (folder build/signoff/wakeband), with the DDTA extracted and the other cells as schematics with estimated wire loads, unless another run is named beside it. The comparator has since gained its held reference (design failure notes, section 4.2), which moves these figures slightly. The datasheet lists every row from the sign-off run of 2026-12-25 with it.
+Every figure in this note comes from the sign-off run `signoff run signoff/wakeband.toml` of 2026-12-24 (folder build/signoff/wakeband), with the DDTA extracted and the other cells as schematics with estimated wire loads, unless another run is named beside it. The comparator has since changed twice, to a reference held from bp and then to one that follows bp (design failure notes, sections 4.2 and 5.1), which moves these figures slightly. The datasheet lists every row from the sign-off run of 2026-12-25 with it.
 
 The benches drive the core as the chip does, through the shared includes below.
 
@@ -155,7 +155,7 @@ Under mismatch (6 samples at tt) the offset error ranged from -0.15% to +0.63% a
 
 ## 9 Channel
 
-benches/channel.sp runs the whole channel from a 20 us supply ramp, with the logic co-simulated in Icarus through d_cosim (benches/logic_cosim.spice) and the clock from a sine through a kit buffer, from enable through the search to ready. A timer started by ready then gates the stimuli: 0.5 ms quiet, a 2 kHz burst of 50 mV peak for 3 ms, then tones of 20 mV at 1800 Hz, 2000 Hz and 2200 Hz. The post steps of tcl/post.tcl read the burst gain over 4 periods from 1.5 ms after ready and the centre from the three tones in a 5 ms window from 5.5 ms after ready. The deck also prints each floating bulk's drift over the 7.5 ms after ready.
+benches/channel.sp runs the whole channel from a 20 us supply ramp, with the logic co-simulated in Icarus through d_cosim (benches/logic_cosim.spice) and the clock from a sine through a kit buffer, from enable through the search to ready. A timer started by ready then gates the stimuli: 0.5 ms quiet, a 2 kHz burst of 50 mV peak for 3 ms, then tones of 20 mV at 1800 Hz, 2000 Hz and 2200 Hz. The post steps of tcl/post.tcl read the burst gain over 4 periods from 1.5 ms after ready and the centre from the three tones in a 5 ms window from 5.5 ms after ready. The deck also prints each floating bulk's drift over the 7.5 ms after ready. It prints the code and ready_high, 1 when ready is high at the end of the run, first; a search that ends with ready low prints nothing that is read from ready's time, so those figures and the post steps fail. The crossing configuration runs the bench also at ss_hot_low_wcs and with five mismatch samples at ss_cold (Crossing corners, section 3).
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|

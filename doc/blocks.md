@@ -95,13 +95,15 @@ The last output to settle is vcm at every corner, because at enable it charges v
 
 ### 3.1 Function
 
-The comparator is a thin-oxide nfet pair with pfet loads that are cross-coupled at 4/3 of the diodes. The latch trips where the pair currents differ by that ratio, about 6 mV. Copies of both load currents meet at the second-stage node, which swings rail to rail, and a thick-oxide inverter drives out. out is high when inp is above the reference.
+The comparator is a thin-oxide nfet pair with pfet loads that are cross-coupled at 1.06 times the diodes. The latch trips where the pair currents differ by that ratio, n·UT·ln 1.06, about 2 mV either side of the reference. Copies of both load currents meet at the second-stage node, which swings rail to rail, and a thick-oxide inverter drives out. out is high when inp is above the reference.
 
-The pair does not compare inp with inn directly. Its second gate sits on a reference node ref that an nfet switch ties to inp while the comparator is off. When en rises the switch opens, and a 1 pF plate to inn and a pseudo-resistor to inp hold ref at inp's DC, as the DDTA holds its lr. The comparator therefore sees the oscillation on bp about bp's own mean. Against vcm, bp's DC offset of up to 8 mV under mismatch, against an oscillation of 16 mV peak at ss_cold, stopped the comparator at ss_cold in one mismatch sample (Design failures, section 4.2). Because ref follows inp whenever the comparator is off, no node of the comparator floats in filter mode.
+The pair does not compare inp with inn. Its second gate sits on a reference node ref that follows inp through a low-pass, so the latch trips about the oscillation's own centre while that centre drifts. The resistor of the low-pass is a thin-oxide nfet, xrtrk, in weak inversion, into 2 pF to inn, which gives a time constant of about 2 ms. xrtrk's gate sits one replica VGS above inp: the replica is 31 units of xrtrk in parallel, carrying 1 nA from a long copy of the bias diode into inp. xrtrk's conductance is then (1 nA / 31) / UT, about 0.8 GOhm, at every corner, because the bias current is proportional to absolute temperature, as UT is. A second copy of the same 1 nA, mirrored by long nfets, draws the replica's current back out of inp, so bp carries only their mismatch. While the comparator is off, a switch holds xrtrk's gate on inp, so at enable the replica's gate charges by its VGS alone.
 
-The 20 nA drawn out of ibias passes a pfet diode of 2 um by 8 um. A half-size copy feeds a thick-oxide nfet diode, whose copies set the 25 nA tail and the second-stage sink. The bias block keeps sinking from ibias while the comparator is off, so the diode and its copy are cut at their sources by thick-oxide pfets of equal current density, whose 1 mV drop cancels. When en is low, ibias and the nfet gate line are pulled to vss, both latch nodes and the second-stage node are pulled to vdd, and out is driven low.
+bp's centre drifts by up to 9 mV during a search at ss, 0.65 V, 70 C, and its oscillation is as small as 8 mV peak at ss_cold under mismatch (Design failures, section 5.1). Because xrtrk's gate follows inp, it conducts more while inp is above ref than below it, and ref settles a little above the centre of a large oscillation. An nfet switch ties ref to inp while the comparator is off, so ref starts on inp when en rises and no node of the comparator floats in filter mode. Neither vcm nor bp may carry the replica's current or leak into it. At ff_hot_low a replica whose source sat on vcm, with its gate held at vss while off, leaked vcm down from 327 mV to 232 mV before the search, and the oscillation died. 1 nA left in bp moved X1 under the negative conductance's held reference and shrank the oscillation from 26 mV to 10 mV peak. A thin-oxide return device held off leaked bp down by 2 mV. The return is therefore thick-oxide, and a switch cuts the replica from its source while off, so that no path runs from inp into the bias (Design failures, section 5.1).
 
-Load channels shorter than 2 um leak enough at ff_hot to shrink the hysteresis there, and longer ones slow the latch. The pair is narrow, so that its VDS stays above 4 UT at ff_hot while the tail keeps 4.7 UT at ss_cold.
+The 20 nA drawn out of ibias passes a pfet diode of 2 um by 8 um. A half-size copy feeds a thick-oxide nfet diode, whose copies set the 25 nA tail and the second-stage sink. The bias block keeps sinking from ibias while the comparator is off, so the diode and its copies are cut at their sources by thick-oxide pfets of equal current density, whose 1 mV drop cancels. When en is low, ibias and the nfet gate lines are pulled to vss, xrtrk's gate is held on inp, both latch nodes and the second-stage node are pulled to vdd, and out is driven low.
+
+The pair and the loads are sized for an offset of about 1 mV (one sigma) rather than for their current. Load channels shorter than 2 um leak enough at ff_hot to shrink the hysteresis there. The pair is narrow, so that its VDS stays above 4 UT at ff_hot while the tail keeps 4.7 UT at ss_cold.
 
 ### 3.2 Ports
 
@@ -109,7 +111,7 @@ The ports are listed below in order.
 
 | Port | Direction | Description |
 |---|---|---|
-| inp | input | band-pass output, 50 mV to 300 mV around vcm, 1.4 kHz to 2.5 kHz |
+| inp | input | band-pass output, 50 mV to 300 mV around vcm, 1.4 kHz to 2.5 kHz; the replica's 1 nA enters it and its copy leaves it |
 | inn | input | vcm, the bottom plate of the reference |
 | en | input | logic level, low turns the comparator off with out low |
 | out | output | rail-to-rail logic level, drives one kit cell input |
@@ -125,34 +127,43 @@ Devices are listed below with their sizes in um and the reason for each.
 | xdiode, xfeed | sg13_lv_pmos | 2 / 8 and 1 / 8 | bias diode, and a half copy |
 | xswd, xswf | sg13_hv_pmos | 10 / 0.4 and 5 / 0.4 | source switches at equal density, 1 mV drop at ss_cold |
 | xndiode, xtail | sg13_hv_nmos | 10 / 2.5, 2 and 25 / 2.5, 5 | 5 nA units, VGS 0.5 V at ss_cold, 25 nA tail |
-| xinp, xinn | sg13_lv_nmos | 2 / 5 | VGS 0.21 V at ss_cold, VDS above 4 UT at ff_hot |
+| xinp, xinn | sg13_lv_nmos | 4 / 10 | 40 um2 for offset, W/L for VGS 0.21 V at ss_cold and VDS above 4 UT at ff_hot |
 | xsref | sg13_lv_nmos | 0.5 / 0.5 | reference switch, as the DDTA's lr switch |
-| xrref1, xrref2 | sg13_hv_pmos | 0.5 / 4 | pseudo-resistor, 1 Hz with xcref at ff_hot |
-| xcref | cap_cmim | 26 / 26 | 1 pF hold of the reference, to inn so that ref moves with vcm |
-| xld1, xld2 | sg13_lv_pmos | 1.5 / 2, 3 | diode loads, three units |
-| xcc1, xcc2 | sg13_lv_pmos | 2 / 2, 4 | cross-coupled, four units, sets the hysteresis |
-| xcx1, xcx2 | cap_cmim | 11.5 / 11.5 | 200 fF on each latch node, slows it for the step control (Design failures, section 1.2) |
-| xm3, xm4 | sg13_lv_pmos | 1.5 / 2, 3 | second-stage copies of the loads |
+| xrsrc, xrsrc2 | sg13_lv_pmos | 2 / 160 | the bias diode's width at twenty times its length, 1 nA into the replica and 1 nA for its return |
+| xrrep | sg13_lv_nmos | 4.65 / 5, 31 | replica, 31 units of xrtrk, weak inversion at 1 nA |
+| xrtrk | sg13_lv_nmos | 0.15 / 5 | one unit, 0.8 GOhm about its operating point |
+| xrskd, xrsk | sg13_lv_nmos | 4 / 16 | return mirror, 64 um2 each for a match of about 1.5% |
+| xrpre | sg13_lv_nmos | 0.5 / 0.5 | holds xrtrk's gate on inp when off |
+| xrskoff | sg13_hv_nmos | 1 / 0.45 | holds the return mirror off when off |
+| xcref | cap_cmim | 37 / 37 | 2 pF, with xrtrk about 2 ms, to inn so that ref moves with vcm |
+| xld1, xld2 | sg13_lv_pmos | 3 / 4, 3 | diode loads, three units, 36 um2 for offset |
+| xcc1, xcc2 | sg13_lv_pmos | 3.18 / 4, 3 | cross-coupled at 1.06 times the diodes, sets the hysteresis |
+| xcx1, xcx2 | cap_cmim | 8.1 / 8.1 | 100 fF on each latch node, slows it for the step control (Design failures, section 1.2) |
+| xm3, xm4 | sg13_lv_pmos | 3 / 4, 3 | second-stage copies of the loads |
 | xn3, xn4 | sg13_hv_nmos | 8 / 1 | small gate area on the rising path, no leakage from y when off |
 | xoutp, xoutn | hv pmos and nmos | 2 / 0.4 and 1 / 0.45 | no crossbar current on the slow edge at y |
 
 ### 3.4 Performance
 
-The figures below were measured with char/comparator_tb.sp through char/run_block.sh on 2026-12-25, one run a corner (`char/run_block.sh comparator_tb CORNER`, run folders build/char/comparator_tb/CORNER), on the schematic, with the held reference. ibias is sunk by a copy of the bias block's thick-oxide mirror, en is driven by a kit buffer, inp and inn are fed through 100 kOhm, and out is loaded by sg13g2_buf_1. The operating point is taken with en low, so the reference starts at vcm, and every input starts after en rises. The trip points are read on a triangle of 60 mV in 0.94 ms, which adds at most 0.3 mV of delay to them. Delay is the time from inp crossing its trip point to out crossing vdd/2. The 50 mV sine at 1.4 kHz has the slowest slope of the input range.
+The figures below were measured with char/comparator_tb.sp through char/run_block.sh on 2026-12-25, one run a corner (`char/run_block.sh comparator_tb CORNER`, run folders build/char/comparator_tb/CORNER), on the schematic. ibias is sunk by a copy of the bias block's thick-oxide mirror, en is driven by a kit buffer, inp and inn are fed through 100 kOhm, and out is loaded by sg13g2_buf_1. The operating point is taken with en low, so the reference starts on inp, and every input starts after en rises. Trip points and crossings are read on inp less ref, which is what the pair compares. The trip points are read on a triangle of 60 mV in 0.94 ms, and include the delay at its slope. Delay is the time from inp less ref crossing its trip point to out crossing vdd/2. The 50 mV sine at 1.4 kHz has the slowest slope of the input range. The drift run puts 6 mV peak at 2 kHz on a ramp of 10 mV in 20 ms, and counts the edges in twenty periods from a peak.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
-| Trip point above vcm | +7.50 mV | +7.01 mV | +6.34 mV | +5.90 mV |
-| Trip point below vcm | -9.53 mV | -9.24 mV | -8.34 mV | -8.25 mV |
-| Delay, 50 mV at 1.4 kHz, rise / fall | 14.5 / 14.5 us | 16.2 / 16.3 us | 11.6 / 11.1 us | 10.6 / 9.9 us |
-| Delay, 300 mV at 2.5 kHz, rise / fall | 7.6 / 7.5 us | 8.8 / 8.6 us | 4.0 / 5.2 us | -5.9 / 4.6 us |
+| Trip point above ref | +2.55 mV | +2.73 mV | +1.96 mV | +1.81 mV |
+| Trip point below ref | -2.35 mV | -2.50 mV | -1.82 mV | -1.66 mV |
+| Delay, 50 mV at 1.4 kHz, rise / fall | 14.0 / 14.3 us | 15.8 / 16.1 us | 11.0 / 11.3 us | 10.5 / 10.8 us |
+| Delay, 300 mV at 2.5 kHz, rise / fall | 7.4 / 7.1 us | 8.5 / 8.2 us | 5.9 / 5.8 us | 5.5 / 3.3 us |
 | Edges in two periods at 300 mV, up / down | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 |
-| out 10% to 90%, rise / fall | 231 / 220 ns | 204 / 240 ns | 192 / 191 ns | 239 / 224 ns |
-| Supply current on, out high / out low | 75.8 / 57.6 nA | 65.7 / 50.2 nA | 91.0 / 69.2 nA | 90.2 / 68.8 nA |
-| Supply current, en low | 14 pA | 2.0 pA | 348 pA | 327 pA |
+| Edges in twenty periods, 6 mV on the drift, up / down | 20 / 20 | 20 / 20 | 20 / 20 | 20 / 20 |
+| inp less ref over the last 5 ms of the drift | 0.66 mV | 0.60 mV | 0.08 mV | 0.02 mV |
+| out 10% to 90%, rise / fall | 326 / 304 ns | 272 / 303 ns | 248 / 243 ns | 327 / 403 ns |
+| Supply current on, out high / out low | 76.2 / 58.5 nA | 66.1 / 51.0 nA | 89.5 / 70.2 nA | 88.1 / 69.8 nA |
+| Supply current, en low | 15 pA | 2.1 pA | 334 pA | 311 pA |
 | out with en low | 0.07 uV | 0.15 uV | 0.34 uV | 0.49 uV |
 
-The supply current includes the 20 nA drawn out of ibias. Both trip points sit about 1 mV lower than with inn on the pair, because the reference switch takes about 0.8 mV of charge off the 1 pF as it opens. At 300 mV the off reference switch conducts on the negative peaks at ff_hot_low, where inp comes within 25 mV of vss, and pulls the reference down, so the rising edge comes 5.9 us before inp reaches the trip point measured on the triangle. No false edge follows, and in the channel the comparator sees bp's oscillation of 16 mV to 27 mV peak, far inside that range. In filter mode comp_en is low. Mismatch was not simulated in this bench. With the kit's mismatch parameter the input pair alone gives an offset of about 1.2 mV (one sigma), which moves both trip points together. The model bench runs the comparator in the whole core under mismatch, at six samples at tt in sign-off, and a trial run of it at every corner with six samples each calibrated every sample that ran (Design failures, section 4.2).
+The supply current includes the 20 nA drawn out of ibias and the replica's 1 nA. On the drift, ref lags inp's centre by the ramp's slope times the time constant, 0.5 mV/ms by about 2 ms at tt, and the hot corners' smaller lag shows ref settling above the centre, as in section 3.1. In filter mode comp_en is low.
+
+Under the kit's mismatch, `make comparator-mismatch` runs the same bench at ss_cold with the fixed seeds 1 to 24 (2026-12-25, logs build/char/comparator_mismatch_SEED.log, summary build/char/comparator_mismatch.txt). The offset is 0.48 mV on average and 1.08 mV at one sigma, the trip points lie from -4.76 mV to +4.93 mV about the reference, and every seed gives exactly its edges at 300 mV and on the drift. The smallest oscillation on bp, about 8 mV peak at ss_cold under mismatch, clears the widest trip point by 3 mV. The channel bench runs the comparator through whole searches at the four sign-off corners, and in the crossing run at ss_hot_low_wcs and at five mismatch samples at ss_cold (Crossing corners).
 
 ## 4 DAC
 

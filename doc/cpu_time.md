@@ -30,3 +30,5 @@ The channel bench, the longest, takes at most 7 min 6 s a corner, half of its 14
 The whole `signoff run signoff/wakeband.toml` on this machine's 8 cores took 16 min 28 s of wall time and 101 min of CPU (sign-off run of 2026-12-25, folder build/signoff/wakeband), of which 1 min 55 s went to the three planted faults. The gates bench's ten runs take some 45 minutes of that CPU and the channel bench's four runs some 25 minutes. The sign-off run of 2026-12-24, before the model, logic, flow and gates benches, took 7 min 10 s of wall time and 43 min 30 s of CPU.
 
 The whole of CI (.ci/run on a clean clone with an empty HOME: build with the flow, `make test`, both sign-off runs) took 20 min 38 s of wall time and 108 min of CPU on the same machine on 2026-12-25 (commit ee7cedd), within the 30 minutes allowed on 8 cores.
+
+The sign-off run with the comparator's tracking reference (2026-12-25, folder build/signoff/wakeband) shared the machine with `make crossings` and took 37 min 14 s of wall time, so its times are not comparable with those above, which are from the run before the change. In it the gates bench's runs took 350 s to 443 s of CPU each against 236 s to 283 s before, while their figures were the same.

@@ -177,3 +177,24 @@ Before the tracking switch, the held reference was given its operating point by 
 ### 4.4 Too few oscillator periods at ff_hot
 
 At ff_hot the block run at code 26 oscillates at about 1.7 kHz, and a window from 12 ms to the end of the 18 ms transient held only nine periods where the bench asks for ten, so the run failed to read the offset. The window now opens at 10 ms, 8.7 ms after the kick, and holds thirteen periods at 1.7 kHz.
+
+## 5 Whole search at the slow crossings
+
+Each failure met while running the whole search at the crossing corners is kept below. Runs are `signoff sim char/crossings.toml channel` (or `signoff/wakeband.toml` for the sign-off corners), with the DDTA extracted from its layout, the other cells as schematics and the logic co-simulated, in the run folders named under build/search unless another folder is named. The runs repeated to 4 ms are the channel deck of such a run at ff_hot_low, cut at 4 ms with vcm, X1 and bp saved, once for each cell.
+
+### 5.1 Comparator losing bp's oscillation during the search
+
+With the comparator of section 4.2, the channel bench ended its search with code 26 and ready low at ss_hot_low_wcs (ss, 0.65 V, 70 C, MIM, resistor and HBT at wcs) and in samples 1 and 4 of five at ss_cold (folders held_ss_hot_low_wcs and held_ss_cold). The comparator tripped 6 mV to 9.5 mV either side of a reference held once, when it turned on. At ss_hot_low_wcs bp oscillated 17 mV to 20 mV peak while its centre drifted from 320.8 mV 2 ms after enable to 329.3 mV at 41 ms, as the released bulks settled, so the lower swing ended inside the falling trip. In samples 1 and 4 at ss_cold bp oscillated only 9 mV to 11 mV peak, and less at the lower codes of the search, about the trip levels. The margin was the trip levels against swings of 8 mV to 20 mV, eaten by a drift that a held level does not follow.
+
+The reference now follows bp through a low-pass of about 2 ms, whose resistor is a weak-inversion nfet biased by a replica at a current proportional to absolute temperature, so that its resistance holds at every corner. The cross-coupled loads are 1.06 times the diodes rather than 4/3, for about 2 mV either side, and the pair and the loads have four times their area, for an offset of about 1 mV (one sigma). The latch capacitors are 100 fF, half the 200 fF of section 1.2, because the larger loads add gate capacitance of their own and each femtofarad widens the trips at the input's slope. Four attempts led there:
+
+1. Replica from vcm, with its current returned by a copy of the nfet bias, hysteresis at 1.1 and 200 fF (folders track1_ss_hot_low_wcs and track1_ss_cold): ready at ss_hot_low_wcs with code 31 and the centre at 1952.7 Hz, and in all five ss_cold samples with codes 16 to 17 and centres of 1947.8 Hz to 1966.2 Hz. The block bench under the kit's mismatch, seeds 1 to 24 at ss_cold on a copy of the cell (runs not kept), put the trips up to 6.2 mV from the reference, with an offset of 1.0 mV (one sigma), against 8 mV of oscillation.
+2. Hysteresis at 1.06 and 100 fF (folders track2_ss_cold and track2_fast): the trips in the same mismatch run came within 4.7 mV, and all five ss_cold samples and tt calibrated, but at ff_hot_low the oscillation died twice after the kick and the search ended with code 26 and ready low. The ff_hot_low run repeated to 4 ms with vcm saved (folder probe_ff_hot_low_track2) showed vcm at 232 mV, against 327 mV with the comparator of section 4.2, until the comparator turned on: with the comparator off its replica's gate was held at vss, and its 31 thin-oxide units leaked from vcm. Attempt 1 had the same leak, and was run at the slow corners only.
+3. The replica's current into inp, with no return, and its gate held on inp while off (folders track3_fast, track3_ss_hot_low_wcs and track3_ss_cold): every corner calibrated, but the 1 nA left in bp moved X1 under the negative conductance's held reference. In the ff_hot_low run repeated to 4 ms the oscillation shrank to 10 mV peak (folder probe_ff_hot_low_track3), where the comparator of section 4.2 let it grow to 25.7 mV (probe_ff_hot_low_held) and the same cell with the replica replaced by an ideal gate source on inp gave 26.1 mV (probe_ff_hot_low_track3_ideal_gate).
+4. A second 1 nA copy, mirrored by thick-oxide nfets, draws the replica's current back out of inp, a switch cuts the replica from its source while off, and the units are a quarter of the size, so that the replica's gate charges within tens of microseconds. A thin-oxide return held off had leaked bp down by 2 mV at ff_hot_low, and the replica's source, while the comparator was off, gave inp a path into the bias through the pfet copies, which moved bp by 0.5 mV. In the 4 ms run bp now sits at 326.16 mV before the search, where it sat at 326.17 mV with the comparator of section 4.2, and the oscillation grows to 27.0 mV peak (probe_ff_hot_low_track4).
+
+With attempt 4 the sign-off run of 2026-12-25 (folder build/signoff/wakeband) passed every row, the channel bench calibrating to codes 27, 17, 40 and 21 at tt, ss_cold, ff_hot and ff_hot_low. `make crossings` on the same day (folders build/crossings/channel_ss_hot_low_wcs and channel_ss_cold_mismatch) raised ready at ss_hot_low_wcs with code 32 and the centre at 1972.0 Hz, and in all five ss_cold samples with codes 16 to 18 and centres of 1961.8 Hz to 1982.2 Hz. `make comparator-mismatch` put the trips within 4.93 mV of the reference over 24 seeds at ss_cold.
+
+The larger pair and the 2 pF of the reference, which the off switch ties to bp in filter mode, load bp there as well: against the sign-off run before the change, bp_gain rose by 0.09 dB at tt, THD at ss_cold went from 0.64% to 0.67%, and noise at ff_hot_low from 136.2 uV to 136.6 uV, every row still met.
+
+The crossing configuration keeps the rows that show the fault: channel_ready at every corner the channel bench runs, channel_ready_mismatch and channel_centre_mismatch at ss_cold with five samples, and comparator_edges_drift and comparator_edges_drift_down on the block bench (6 mV at 2 kHz on a drift of 10 mV in 20 ms).

@@ -163,26 +163,26 @@ From an up-to-date build `make test` took 2 min 26 s, most of it the two ngspice
 
 ### 4.1 Bench around the model
 
-The testbench tests/logic/model_tb.sv runs the cases above around the real-number model of the IP (module wakeband_model) in place of the behavioural oscillator. The model holds the RTL as instance u_cal and drives its comparator input from its own oscillator, which starts start_s after a kick in oscillator mode and runs at the filter centre of the code times (1 + offset). Its DAC bit currents, integrator weights and offset come from the model bench's parameter file at tt, copied to tests/cases/model_tt.params from the sign-off run of 2026-12-25 (folder build/signoff/wakeband). The testbench checks the entry sequence, the watchdog, ready and the stopped clock as above, and holds every code to the set the search rule allows at every window phase (section 3.3), computed from the model's oscillator_hz at each code. A dead oscillator is made by forcing the model's dead flag. The cases, checks and counters are one file, tests/logic/wakeband_cases.svh, which this testbench and tests/logic/wakeband_cal_tb.sv both include, each defining only its device and how a case sets the frequency.
+The testbench tests/logic/model_tb.sv runs the cases above around the real-number model of the IP (module wakeband_model) in place of the behavioural oscillator. The model holds the RTL as instance u_cal and drives its comparator input from its own oscillator, which starts start_s after a kick in oscillator mode and runs at the filter centre of the code times (1 + offset). Its DAC bit currents, integrator weights and offset come from the model bench's parameter file at tt, copied to tests/cases/model_tt.params from the sign-off run of 2026-12-25 with the comparator's tracking reference (folder build/signoff/wakeband). The testbench checks the entry sequence, the watchdog, ready and the stopped clock as above, and holds every code to the set the search rule allows at every window phase (section 3.3), computed from the model's oscillator_hz at each code. A dead oscillator is made by forcing the model's dead flag. The cases, checks and counters are one file, tests/logic/wakeband_cases.svh, which this testbench and tests/logic/wakeband_cal_tb.sv both include, each defining only its device and how a case sets the frequency.
 
-Case frequencies are set by multiplying the integrator weights k_a, k_b, k_c and k_e of the file by one factor, which scales the filter and the oscillator in frequency and leaves Q and gain unchanged. The typical factor (1.0088 for the tt file) puts the oscillator at code 26 on 1938.3 Hz as in section 3.2, and the search cases scale from it by the factors of that section. The threshold cases set the factor from the count at the trial code, and wake_phases from 5000 Hz at code 26. search_as_given runs the file unscaled.
+Case frequencies are set by multiplying the integrator weights k_a, k_b, k_c and k_e of the file by one factor, which scales the filter and the oscillator in frequency and leaves Q and gain unchanged. The typical factor (1.0093 for the tt file) puts the oscillator at code 26 on 1938.3 Hz as in section 3.2, and the search cases scale from it by the factors of that section. The threshold cases set the factor from the count at the trial code, and wake_phases from 5000 Hz at code 26. search_as_given runs the file unscaled.
 
 The codes found are listed below (`signoff sim signoff/wakeband.toml logic --corner tt` on 2026-12-25, folder build/signoff/logic_cases, model with the RTL and the parameter file named above). They differ from section 3.2 because the model's transconductance is not linear in the code.
 
 | Case | Setting | Ready after enable | Code | Codes the rule allows | Oscillator at the code |
 |---|---|---|---|---|---|
-| search_as_given | file | 39.52 ms | 27 | 27 | 1941.5 Hz |
-| search_typical | 1.00 | 39.18 ms | 26 | 26 | 1938.3 Hz |
-| search_17pct_slow | 0.83 | 39.95 ms | 46 | 45, 46 | 1943.9 Hz |
-| search_17pct_fast | 1.17 | 37.75 ms | 12 | 12 | 1930.8 Hz |
-| search_20pct_slow | 0.80 | 39.82 ms | 50 | 50 | 1937.5 Hz |
-| search_20pct_fast | 1.20 | 37.51 ms | 10 | 10 | 1930.5 Hz |
-| search_below_range | 0.65 | 46.32 ms | 63 | 63 | 1741.2 Hz |
-| search_above_range | 1.45 | 33.66 ms | 0 | 0 | 2029.7 Hz |
+| search_as_given | file | 39.52 ms | 27 | 27 | 1940.6 Hz |
+| search_typical | 1.00 | 39.15 ms | 26 | 26 | 1938.3 Hz |
+| search_17pct_slow | 0.83 | 39.92 ms | 46 | 45, 46 | 1943.6 Hz |
+| search_17pct_fast | 1.17 | 37.72 ms | 12 | 12 | 1931.1 Hz |
+| search_20pct_slow | 0.80 | 39.79 ms | 50 | 50 | 1937.1 Hz |
+| search_20pct_fast | 1.20 | 37.47 ms | 10 | 10 | 1930.8 Hz |
+| search_below_range | 0.65 | 46.32 ms | 63 | 63 | 1740.7 Hz |
+| search_above_range | 1.45 | 33.63 ms | 0 | 0 | 2030.2 Hz |
 | threshold_coarse_kept | 135.10 at code 28 | | 28 | 28 | 1940.4 Hz |
 | threshold_coarse_cleared | 133.90 at code 28 | | 27 | 27 | 1937.6 Hz |
 | threshold_fine_kept | 270.10 at code 27 | | 27 | 27 | 1941.1 Hz |
-| threshold_fine_cleared | 268.90 at code 27 | | 26 | 26 | 1929.4 Hz |
+| threshold_fine_cleared | 268.90 at code 27 | | 26 | 26 | 1929.5 Hz |
 
 The other eleven cases passed in the same run. dead_oscillator kicked at edges 42 to 44 and 299 to 301, and recalibrate entered oscillator mode one edge before its kick.
 
@@ -327,6 +327,8 @@ The six mismatch samples at tt, from the same run, are listed below.
 | 4 | 0.886 | 0 | 0 | 0 | 263 |
 | 5 | 0.806 | 0 | 0 | 0 | 271 |
 | 6 | 0.792 | 0 | 0 | 0 | 268 |
+
+The tables above are from the sign-off run of 2026-12-25 before the comparator's tracking reference. The gates bench runs the logic alone, and the sign-off run with the tracking reference (same day, same folder) gave the same figures at every corner and sample, except cpu_s, 350 s to 443 s, because that run shared the machine with `make crossings`.
 
 Mismatch moved the least margin at tt from 0.905 ns down to 0.792 ns, on cal_sync[0] to cal_sync[1] in sample 6, and every count stayed at zero. A first run of the bench also began mismatch samples at ss_cold, when the rows named no corner, and was stopped after two of them for time. They gave 2.758 ns and 2.904 ns with every count at zero (`signoff sim signoff/wakeband.toml gates --corner tt,ss_cold,ff_hot,ff_hot_low -j 3 --out build/signoff/gates1`, reltol 1e-4). The mismatch rows now run at tt alone.
 

@@ -86,22 +86,22 @@ A run fails when ngspice reports an error, a timestep too small or an aborted an
 
 ## 6 Results
 
-The model bench's figures at the four corners and at the six mismatch samples at tt are listed below, from `signoff run signoff/wakeband.toml` on 2026-12-25 (folder build/signoff/wakeband, spec/model). The centres are AC centres of the transistor filter, with the DDTA extracted from its layout and the other cells as schematics. The code and the calibration time come from the model's search.
+The model bench's figures at the four corners and at the six mismatch samples at tt are listed below, from `signoff run signoff/wakeband.toml` on 2026-12-25 with the comparator's tracking reference (folder build/signoff/wakeband, spec/model). The centres are AC centres of the transistor filter, with the DDTA extracted from its layout and the other cells as schematics. The code and the calibration time come from the model's search.
 
 | Run | Code | f0 at the code | f0 at code 0 | f0 at code 32 | f0 at code 63 | agree_pct | cal_ms | Offset |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 | 2002.7 Hz | 1430.7 Hz | 2106.6 Hz | 2737.8 Hz | 0.044 | 39.53 | -3.06% |
-| ss_cold | 17 | 1998.7 Hz | 1599.2 Hz | 2343.6 Hz | 3035.7 Hz | 0.013 | 37.82 | -3.48% |
-| ff_hot | 40 | 2004.2 Hz | 1265.2 Hz | 1858.5 Hz | 2417.0 Hz | 0.834 | 38.74 | -2.75% |
-| ff_hot_low | 22 | 2016.5 Hz | 1523.6 Hz | 2237.4 Hz | 2909.2 Hz | 0.839 | 38.59 | -3.14% |
-| tt sample 1 | 26 | 1996.8 Hz | 1444.1 Hz | 2125.5 Hz | 2759.1 Hz | 0.044 | 38.89 | -3.19% |
-| tt sample 2 | 24 | 1987.8 Hz | 1462.9 Hz | 2156.6 Hz | 2806.1 Hz | 0.039 | 38.77 | -2.95% |
-| tt sample 3 | 27 | 1998.4 Hz | 1427.2 Hz | 2095.2 Hz | 2725.3 Hz | 0.042 | 39.62 | -3.05% |
-| tt sample 4 | 26 | 1996.6 Hz | 1440.2 Hz | 2120.3 Hz | 2757.4 Hz | 0.043 | 39.23 | -2.92% |
-| tt sample 5 | 28 | 1998.5 Hz | 1409.3 Hz | 2081.1 Hz | 2709.3 Hz | 0.048 | 39.56 | -3.26% |
-| tt sample 6 | 26 | 1985.8 Hz | 1431.9 Hz | 2110.3 Hz | 2744.7 Hz | 0.046 | 38.83 | -2.47% |
+| tt | 27 | 2001.3 Hz | 1430.1 Hz | 2105.1 Hz | 2735.2 Hz | 0.042 | 39.53 | -3.04% |
+| ss_cold | 17 | 1997.0 Hz | 1598.2 Hz | 2341.2 Hz | 3031.5 Hz | 0.014 | 37.82 | -3.48% |
+| ff_hot | 40 | 2002.5 Hz | 1264.6 Hz | 1857.1 Hz | 2414.7 Hz | 0.833 | 38.83 | -3.04% |
+| ff_hot_low | 22 | 2015.0 Hz | 1522.8 Hz | 2235.5 Hz | 2905.9 Hz | 0.838 | 38.68 | -3.47% |
+| tt sample 1 | 25 | 1988.8 Hz | 1454.3 Hz | 2139.6 Hz | 2776.4 Hz | 0.044 | 39.20 | -3.15% |
+| tt sample 2 | 28 | 2013.2 Hz | 1419.9 Hz | 2093.9 Hz | 2725.3 Hz | 0.041 | 39.13 | -2.95% |
+| tt sample 3 | 28 | 2004.6 Hz | 1417.7 Hz | 2081.0 Hz | 2706.6 Hz | 0.041 | 39.29 | -3.02% |
+| tt sample 4 | 28 | 2001.5 Hz | 1413.5 Hz | 2081.2 Hz | 2706.6 Hz | 0.043 | 39.32 | -2.87% |
+| tt sample 5 | 29 | 1994.6 Hz | 1391.8 Hz | 2055.3 Hz | 2675.6 Hz | 0.048 | 40.02 | -3.24% |
+| tt sample 6 | 26 | 1983.4 Hz | 1430.5 Hz | 2107.6 Hz | 2740.6 Hz | 0.046 | 39.26 | -2.46% |
 
-Every centre at the picked code lies within 1920 Hz to 2080 Hz (rows f0_cal and f0_cal_mismatch), the model and the transistors agree within 0.84% at every code compared (row agree, limit 2%), and the model's search ends 37.8 ms to 39.6 ms after enable (stretch row cal_time, limit 40 ms). The worst agreement is at code 0 at the two hot corners, where the model reads the centre 0.83% and 0.84% low. There the input pairs are deepest in weak inversion, and a single inversion term fitted at codes 8 and 56 does not follow the curve to its end. In the same run the channel bench, which runs the RTL in co-simulation with the transistor core, picked the same codes except at ff_hot_low, where it picked 21 against the model's 22.
+Every centre at the picked code lies within 1920 Hz to 2080 Hz (rows f0_cal and f0_cal_mismatch), the model and the transistors agree within 0.84% at every code compared (row agree, limit 2%), and the model's search ends 37.8 ms to 39.5 ms after enable at the four corners (stretch row cal_time, limit 40 ms, judged at the corners). Mismatch sample 5 at tt ends at 40.02 ms, which that row does not judge. The worst agreement is at code 0 at the two hot corners, where the model reads the centre 0.83% and 0.84% low. There the input pairs are deepest in weak inversion, and a single inversion term fitted at codes 8 and 56 does not follow the curve to its end. In the same run the channel bench, which runs the RTL in co-simulation with the transistor core, picked the same codes except at ff_hot_low, where it picked 21 against the model's 22.
 
 The planted fault tests/faults/dac_msb_one_unit.patch gives both MSB devices of the DAC the size of one unit. On a patched copy the model bench found code 58 at tt, where the lower bits still reach the centre, and code 63 at ff_hot, where the centre then stayed at 1853.5 Hz and failed f0_cal (`signoff sim` of the model bench at tt and ff_hot, 2026-12-25). The sign-off run named above planted it as the fault dac_msb_one_unit and saw f0_cal fail.
 
