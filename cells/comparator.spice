@@ -54,7 +54,7 @@ xrsrc2    nsk   ibias sf    vdd   sg13_lv_pmos w=2u   l=160u  ; the same 1 nA fo
 xrskd     nsk   nsk   vss   vss   sg13_hv_nmos w=4u   l=16u   ; return mirror, 64 um2 for about 2% match
 xrsk      inp   nsk   vss   vss   sg13_hv_nmos w=4u   l=16u   ; thick oxide: off, it leaks nothing from bp
 xrskoff   nsk   enb   vss   vss   sg13_hv_nmos w=1u   l=0.45u ; return off with the comparator
-xrrep     vgr   vgr   inp   vss   sg13_lv_nmos w=4.65u l=5u ng=31 ; 31 units of xrtrk, 0.2 nA/sq, weak inversion
+xrrep     vgr   vgr   inp   vss   sg13_lv_nmos w=4.65u l=5u ng=31 ; 31 units of xrtrk, 1 nA on 0.93 squares, weak inversion
 xrpre     vgr   enb   inp   vss   sg13_lv_nmos w=0.5u l=0.5u  ; gate held on inp while off
 xrtrk     ref   vgr   inp   vss   sg13_lv_nmos w=0.15u l=5u   ; one unit, 0.8 GOhm
 xcref     ref   inn   cap_cmim w=37u l=37u                    ; 2 pF, to vcm so that ref moves with it

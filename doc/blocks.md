@@ -99,7 +99,7 @@ The comparator is a thin-oxide nfet pair with pfet loads that are cross-coupled 
 
 The pair does not compare inp with inn. Its second gate sits on a reference node ref that follows inp through a low-pass, so the latch trips about the oscillation's own centre while that centre drifts. The resistor of the low-pass is a thin-oxide nfet, xrtrk, in weak inversion, into 2 pF to inn, which gives a time constant of about 2 ms. xrtrk's gate sits one replica VGS above inp: the replica is 31 units of xrtrk in parallel, carrying 1 nA from a long copy of the bias diode into inp. xrtrk's conductance is then (1 nA / 31) / UT, about 0.8 GOhm, at every corner, because the bias current is proportional to absolute temperature, as UT is. A second copy of the same 1 nA, mirrored by long nfets, draws the replica's current back out of inp, so bp carries only their mismatch. While the comparator is off, a switch holds xrtrk's gate on inp, so at enable the replica's gate charges by its VGS alone.
 
-bp's centre drifts by up to 9 mV during a search at ss, 0.65 V, 70 C, and its oscillation is as small as 8 mV peak at ss_cold under mismatch (Design failures, section 5.1). Because xrtrk's gate follows inp, it conducts more while inp is above ref than below it, and ref settles a little above the centre of a large oscillation. An nfet switch ties ref to inp while the comparator is off, so ref starts on inp when en rises and no node of the comparator floats in filter mode. Neither vcm nor bp may carry the replica's current or leak into it. At ff_hot_low a replica whose source sat on vcm, with its gate held at vss while off, leaked vcm down from 327 mV to 232 mV before the search, and the oscillation died. 1 nA left in bp moved X1 under the negative conductance's held reference and shrank the oscillation from 26 mV to 10 mV peak. A thin-oxide return device held off leaked bp down by 2 mV. The return is therefore thick-oxide, and a switch cuts the replica from its source while off, so that no path runs from inp into the bias (Design failures, section 5.1).
+bp's centre drifts by up to 9 mV during a search at ss, 0.65 V, 70 C, and its oscillation is as small as 8 mV peak at ss_cold under mismatch (Design failures, section 5.1). Because xrtrk's gate follows inp, it conducts more while inp is above ref than below it, and ref settles a little above the centre of a large oscillation. An nfet switch ties ref to inp while the comparator is off, so ref starts on inp when en rises and no node of the comparator floats in filter mode. Neither vcm nor bp may carry the replica's current or leak into it: a nanoampere there moves vcm, or X1 under the negative conductance's held reference, and shrinks or stops the oscillation at ff_hot_low (Design failures, section 5.1). The return is therefore thick-oxide, and a switch cuts the replica from its source while off, so that no path runs from inp into the bias.
 
 The 20 nA drawn out of ibias passes a pfet diode of 2 um by 8 um. A half-size copy feeds a thick-oxide nfet diode, whose copies set the 25 nA tail and the second-stage sink. The bias block keeps sinking from ibias while the comparator is off, so the diode and its copies are cut at their sources by thick-oxide pfets of equal current density, whose 1 mV drop cancels. When en is low, ibias and the nfet gate lines are pulled to vss, xrtrk's gate is held on inp, both latch nodes and the second-stage node are pulled to vdd, and out is driven low.
 
@@ -149,19 +149,19 @@ The figures below were measured with char/comparator_tb.sp through char/run_bloc
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
-| Trip point above ref | +2.55 mV | +2.73 mV | +1.96 mV | +1.81 mV |
-| Trip point below ref | -2.35 mV | -2.50 mV | -1.82 mV | -1.66 mV |
-| Delay, 50 mV at 1.4 kHz, rise / fall | 14.0 / 14.3 us | 15.8 / 16.1 us | 11.0 / 11.3 us | 10.5 / 10.8 us |
-| Delay, 300 mV at 2.5 kHz, rise / fall | 7.4 / 7.1 us | 8.5 / 8.2 us | 5.9 / 5.8 us | 5.5 / 3.3 us |
+| Trip point above ref | +2.55 mV | +2.74 mV | +1.90 mV | +1.73 mV |
+| Trip point below ref | -2.35 mV | -2.50 mV | -1.76 mV | -1.59 mV |
+| Delay, 50 mV at 1.4 kHz, rise / fall | 14.0 / 14.3 us | 15.9 / 16.1 us | 11.3 / 11.6 us | 11.0 / 11.2 us |
+| Delay, 300 mV at 2.5 kHz, rise / fall | 7.4 / 6.9 us | 8.6 / 8.2 us | 5.9 / 5.6 us | 5.5 / 3.2 us |
 | Edges in two periods at 300 mV, up / down | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 |
 | Edges in twenty periods, 6 mV on the drift, up / down | 20 / 20 | 20 / 20 | 20 / 20 | 20 / 20 |
-| inp less ref over the last 5 ms of the drift | 0.66 mV | 0.60 mV | 0.08 mV | 0.02 mV |
-| out 10% to 90%, rise / fall | 326 / 304 ns | 272 / 303 ns | 248 / 243 ns | 327 / 403 ns |
-| Supply current on, out high / out low | 76.2 / 58.5 nA | 66.1 / 51.0 nA | 89.5 / 70.2 nA | 88.1 / 69.8 nA |
-| Supply current, en low | 15 pA | 2.1 pA | 334 pA | 311 pA |
+| inp less ref over the last 5 ms of the drift | 0.61 mV | 0.81 mV | -0.05 mV | -0.05 mV |
+| out 10% to 90%, rise / fall | 321 / 306 ns | 269 / 303 ns | 312 / 255 ns | 342 / 346 ns |
+| Supply current on, out high / out low | 77.0 / 59.4 nA | 66.7 / 51.7 nA | 88.8 / 71.3 nA | 87.6 / 71.1 nA |
+| Supply current, en low | 15 pA | 2.1 pA | 340 pA | 315 pA |
 | out with en low | 0.07 uV | 0.15 uV | 0.34 uV | 0.49 uV |
 
-The supply current includes the 20 nA drawn out of ibias and the replica's 1 nA. On the drift, ref lags inp's centre by the ramp's slope times the time constant, 0.5 mV/ms by about 2 ms at tt, and the hot corners' smaller lag shows ref settling above the centre, as in section 3.1. In filter mode comp_en is low.
+The supply current includes the 20 nA drawn out of ibias and the replica's two 1 nA copies. On the drift, ref lags inp's centre by the ramp's slope, 0.5 mV/ms, times the time constant, less the rise of ref over the swing that section 3.1 describes, which outweighs the lag at the hot corners. In filter mode comp_en is low.
 
 Under the kit's mismatch, `make comparator-mismatch` runs the same bench at ss_cold with the fixed seeds 1 to 24 (2026-12-25, logs build/char/comparator_mismatch_SEED.log, summary build/char/comparator_mismatch.txt). The offset is 0.48 mV on average and 1.08 mV at one sigma, the trip points lie from -4.76 mV to +4.93 mV about the reference, and every seed gives exactly its edges at 300 mV and on the drift. The smallest oscillation on bp, about 8 mV peak at ss_cold under mismatch, clears the widest trip point by 3 mV. The channel bench runs the comparator through whole searches at the four sign-off corners, and in the crossing run at ss_hot_low_wcs and at five mismatch samples at ss_cold (Crossing corners).
 

@@ -22,7 +22,7 @@ The corners are listed below, with the sign-off corner that each one crosses.
 
 ## 3 Benches
 
-Each block is judged by the shortest bench that holds one of its rows, as listed below. The times are those at tt in Bench CPU time, section 1, and for the comparator the CPU time per seed of `make comparator-mismatch` on 2026-12-25 (6 min 58 s for 24 runs). The dynamic-range and power benches take from about one to four minutes a corner and are not run. The channel bench, six to eight minutes a run, runs the whole search at ss_hot_low_wcs and at ss_cold with five mismatch samples, as below.
+Each block is judged by the shortest bench that holds one of its rows, as listed below. The times are those at tt in Bench CPU time, section 1, and for the comparator the CPU time per seed of `make comparator-mismatch` on 2026-12-25 (6 min 58 s for 24 runs). The dynamic-range and power benches take from about one to four minutes a corner and are not run. The channel bench, seven to nine minutes a run in the run below, runs the whole search at ss_hot_low_wcs and at ss_cold with five mismatch samples, as below.
 
 | Block | Bench | Rows | Time at tt |
 |---|---|---|---|
@@ -54,7 +54,7 @@ signoff sim char/crossings.toml channel --corner ss_cold -j 3 --out build/crossi
 
 signoff's log of each run is build/crossings/logs/RUN.log and its exit code is in RUN.exit. The summary is printed and written to build/crossings/summary.md, with one line for each corner and row (value, limit and signoff's status). A row that signoff reports as missed or not measured is marked **FAIL**, as is a corner whose run exited non-zero or left no table, and the target then exits non-zero after printing the summary.
 
-The run below took 31 min 17 s of wall time, while a whole sign-off run shared the 8-core machine. The block benches take about ten minutes of it and the two channel runs the rest.
+The run below took 31 min 17 s of wall time, while a whole sign-off run shared the 8-core machine. The block benches took 7 min of it, the channel at ss_hot_low_wcs 9 min, and the six channel runs at ss_cold on three cores 16 min.
 
 ## 5 Results
 
