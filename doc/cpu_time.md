@@ -32,3 +32,5 @@ The whole `signoff run signoff/wakeband.toml` on this machine's 8 cores took 16 
 The whole of CI (.ci/run on a clean clone with an empty HOME: build with the flow, `make test`, both sign-off runs) took 20 min 38 s of wall time and 108 min of CPU on the same machine on 2026-12-25 (commit ee7cedd), within the 30 minutes allowed on 8 cores.
 
 The sign-off run with the comparator's tracking reference (2026-12-25, folder build/signoff/wakeband) shared the machine with `make crossings` and took 37 min 14 s of wall time, so its times are not comparable with those above, which are from the run before the change. In it the gates bench's runs took 350 s to 443 s of CPU each against 236 s to 283 s before, while their figures were the same.
+
+On the machine of that run the long benches were slower than in the table above. Each alone on one thread (`signoff sim signoff/wakeband.toml BENCH --corner tt --samples 0 -j 1`, 2026-12-25), the channel bench took 603 s of CPU with the comparator before its tracking reference and 580 s with it, against 7 min 6 s in the table, and the gates bench took 445 s against 263 s, while the ac and startup benches took 23 s and 21 s as in the table. CI of commit 22736dd on that machine (.ci/run on a clean clone with an empty HOME) was green and took 36 min 52 s of wall time, over the 30 minutes of the plan, which stands in signoff/pending. Its longest single run, the channel bench at tt, took 704 s, inside signoff's 30-minute time-out.
