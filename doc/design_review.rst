@@ -10,8 +10,9 @@ the plan, working concrete cases step by step. The table below holds each findin
 with its failing case, its severity, the fix taken and the test or run that
 covers it. Entries R1 to R11 come from the review of the first plan,
 entries C1 to C5 from the second review of the plan, entries R12 to R22
-from the review of the first cut, and entries R23 and R24 from the reviews
-of the comparator changes that the model and channel benches led to. A run
+from the review of the first cut, entries R23 and R24 from the reviews
+of the comparator changes that the model and channel benches led to, and
+entry R25 from a review of the datasheet against the design. A run
 named as still to come is listed in signoff/pending. Figures named without
 a folder are from the sign-off run of section 2.
 
@@ -272,6 +273,12 @@ a folder are from the sign-off run of section 2.
      - Reference tracks bp; hysteresis 2 mV.
      - Crossing rows channel_ready, channel_centre_mismatch,
        comparator_edges_drift.
+   * - R25
+     - A 2 kHz tone on vin stopped a search at tt (code 26, ready low);
+       hot corners pass slow vin to bp.
+     - Misleads users
+     - Datasheet sections 3, 5.3, 6.
+     - None run; no bench drives vin in a search.
 
 2 Run
 =====

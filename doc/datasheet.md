@@ -55,6 +55,7 @@ Every figure of section 4 holds under the conditions below.
 | Load on bp | | | 1 | pF |
 | Load on lp | | | 1 | pF |
 | enable low before a search | 46 | | | us |
+| Signal on vin from a rise of enable or calibrate until ready, vin held at its DC level | | | 0 | mVpp |
 
 The sign-off corners combine process, supply and temperature as listed below. The resistor, capacitor and HBT corners go with the process, and mismatch samples with fixed seeds are run at tt.
 
@@ -161,11 +162,14 @@ A calibrate edge after ready runs the search again without the bulk reset and th
 | Oscillator stops during a search | the same wait of 255 clk cycles ends the search with code 26 and ready low |
 | calibrate rising after ready | ready falls 0.5 to 1.5 clk periods later, and a search runs without the bulk reset and the clamp |
 | calibrate edges during a search | ignored |
+| Signal on vin during a search | can stop the search, which then ends with code 26 and ready low; a 2 kHz tone on vin through a search at tt was seen to do so, and no bench of section 4 drives vin during a search |
 | enable low | every register but those of the clock gate resets at once, and every bias turns off |
 
 ## 6 Typical curves
 
 The curves below are drawn by `make datasheet-plots` (tools/datasheet_plots.tcl) from the data files of the run of section 4, with the DDTA extracted and the other cells as schematics. The band-pass response and the noise density are taken at the code trimmed at each corner.
+
+The response holds from 200 Hz up; at the hot corners slow changes of vin below the band reach bp with little loss through the leakage that sets the floating bulks, which the small-signal runs behind these curves hold at their operating point and so do not show.
 
 ![Band-pass response at the corners](bandpass_corners.png)
 

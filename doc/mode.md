@@ -77,7 +77,7 @@ The testbench prints three figures for sign-off, listed below.
 
 ## 5 Input swing
 
-The limits above hold at mid-supply. In oscillator mode vin keeps the channel's signal while the gate to yin is open, and the testbench also holds vin 0.25 V below and above vcm and prints the large-signal resistance into yin. Below vcm the sources of the open nfets move to the input side and their reverse gate drive is lost. The lowest figure is 340 MOhm at ff_hot_low, which loads yin, held at vcm through 29 kOhm, by less than 0.01%. The figures below are from the same runs.
+The limits above hold at mid-supply. In oscillator mode vin may sit away from vcm while the gate to yin is open, and the testbench also holds vin 0.25 V below and above vcm and prints the large-signal resistance into yin. Below vcm the sources of the open nfets move to the input side and their reverse gate drive is lost. The lowest figure is 340 MOhm at ff_hot_low, which loads yin, held at vcm through 29 kOhm, by less than 0.01%. The figures below are from the same runs.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|

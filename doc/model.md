@@ -114,4 +114,4 @@ The model is compiled with the logic and the kit's cell models, which the logic'
         model/wakeband_model.sv rtl/wakeband_cal.sv TOP.sv
     vvp -n a.out +wakeband_params=build/signoff/wakeband/spec/model/tt/model_params.txt
 
-The model does not carry noise, distortion, the supply's effect on the centre beyond the corner of its file, the start-up of the biases or the amplitude's growth after the kick. Its centre and its oscillator are those of the transistor filter at the corner of the file.
+The model does not carry noise, distortion, the supply's effect on the centre beyond the corner of its file, the start-up of the biases or the amplitude's growth after the kick. Nor does it carry the floating bulks: its response falls to zero at DC, and it ignores vin in oscillator mode, so a signal on vin does not stop its search. Its centre and its oscillator are those of the transistor filter at the corner of the file.
