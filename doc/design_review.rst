@@ -274,11 +274,11 @@ a folder are from the sign-off run of section 2.
      - Crossing rows channel_ready, channel_centre_mismatch,
        comparator_edges_drift.
    * - R25
-     - A 2 kHz tone on vin stopped a search at tt (code 26, ready low);
-       hot corners pass slow vin to bp.
+     - A 200 mVpp tone on vin stopped a tt search (code 26, ready low);
+       at 50 Hz bp carries vin at -9 to -21 dB.
      - Misleads users
      - Datasheet sections 3, 5.3, 6.
-     - None run; no bench drives vin in a search.
+     - Runs in Design failures, section 6.
 
 2 Run
 =====

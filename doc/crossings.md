@@ -22,16 +22,16 @@ The corners are listed below, with the sign-off corner that each one crosses.
 
 ## 3 Benches
 
-Each block is judged by the shortest bench that holds one of its rows, as listed below. The times are those at tt in Bench CPU time, section 1, and for the comparator the CPU time per seed of `make comparator-mismatch` on 2026-12-25 (6 min 58 s for 24 runs). The dynamic-range and power benches take from about one to four minutes a corner and are not run. The channel bench, seven to nine minutes a run in the run below, runs the whole search at ss_hot_low_wcs and at ss_cold with five mismatch samples, as below.
+Each block is judged by the shortest bench that holds one of its rows, as listed below. The times are those at tt in Bench CPU time, section 1, and for the comparator the CPU time per seed of `make comparator-mismatch` on 2026-12-25 (6 min 58 s for 24 runs). The dynamic-range and power benches take about one and a half and five minutes at tt and are not run. The channel bench, seven to nine minutes a run in the run below, runs the whole search at ss_hot_low_wcs and at ss_cold with five mismatch samples, as below.
 
 | Block | Bench | Rows | Time at tt |
 |---|---|---|---|
-| DDTA (drawn, extracted) | loop | dda_stability | 0.8 s |
-| Mode gates | mode | mode_ron, mode_roff | 2.7 s |
+| DDTA (drawn, extracted) | loop | dda_stability | 7 s |
+| Mode gates | mode | mode_ron, mode_roff | 2 s |
 | Comparator | comparator (char/comparator_tb.sp through char/run_block.sh) | comparator_edges_up, comparator_edges_down, comparator_edges_drift, comparator_edges_drift_down | about 17 s |
-| DAC | ac | bp_gain, f0_untrimmed (stretch) | 10 s |
-| Bias | startup | startup | 6 s to 9 s |
-| Core, oscillator mode | osc | osc_startup, osc_offset, osc_compliance | 59 s |
+| DAC | ac | bp_gain, f0_untrimmed (stretch) | 16 s |
+| Bias | startup | startup | 20 s |
+| Core, oscillator mode | osc | osc_startup, osc_offset, osc_compliance | 1 min 13 s |
 
 The comparator's sign-off bench is the channel, so the crossing configuration runs its block testbench as a signoff command bench. The testbench takes the corner header and the comparator netlist from signoff. Its two rows comparator_edges_up and comparator_edges_down require exactly two rising and two falling output edges in two periods of a 300 mV, 2.5 kHz input, because the calibration logic counts edges and a double or missed edge stops the search. Two more, comparator_edges_drift and comparator_edges_drift_down, require twenty of each in twenty periods of 6 mV at 2 kHz on a drift of 10 mV in 20 ms, smaller than bp's oscillation under mismatch at ss_cold and faster than its drift at ss_hot_low_wcs (Design failures, section 5.1). The DAC and the bias block have no rows of their own, and they are judged through the trimmed filter and the supply ramp, as in the sign-off. Mismatch rows are left out of the block benches (`--samples 0`).
 

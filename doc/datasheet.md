@@ -162,14 +162,14 @@ A calibrate edge after ready runs the search again without the bulk reset and th
 | Oscillator stops during a search | the same wait of 255 clk cycles ends the search with code 26 and ready low |
 | calibrate rising after ready | ready falls 0.5 to 1.5 clk periods later, and a search runs without the bulk reset and the clamp |
 | calibrate edges during a search | ignored |
-| Signal on vin during a search | can stop the search, which then ends with code 26 and ready low; a 2 kHz tone on vin through a search at tt was seen to do so, and no bench of section 4 drives vin during a search |
+| Signal on vin during a search | can stop the oscillation, and the search then ends with code 26 and ready low: at tt a 2 kHz tone of 200 mVpp on vin did so, and one of 20 mVpp did not (Design failures, section 6.1); no bench of section 4 drives vin during a search |
 | enable low | every register but those of the clock gate resets at once, and every bias turns off |
 
 ## 6 Typical curves
 
 The curves below are drawn by `make datasheet-plots` (tools/datasheet_plots.tcl) from the data files of the run of section 4, with the DDTA extracted and the other cells as schematics. The band-pass response and the noise density are taken at the code trimmed at each corner.
 
-The response holds from 200 Hz up; at the hot corners slow changes of vin below the band reach bp with little loss through the leakage that sets the floating bulks, which the small-signal runs behind these curves hold at their operating point and so do not show.
+The response holds from 200 Hz up, but below the band it does not keep falling: a 50 Hz tone on vin reached bp at -21 dB at tt and ss_cold and at -11 dB and -9 dB at ff_hot and ff_hot_low, where the leakage that sets the floating bulks is largest, against -38 dB for a band-pass of Q 2, so slow changes of vin reach bp (the released bench with a 50 Hz tone in place of its three, DDTA extracted and the other cells as schematics, Design failures, section 6.2).
 
 ![Band-pass response at the corners](bandpass_corners.png)
 

@@ -198,3 +198,25 @@ With attempt 4 the sign-off run of 2026-12-25 (folder build/signoff/wakeband) pa
 The larger pair and the 2 pF of the reference, which the off switch ties to bp in filter mode, load bp there as well: against the sign-off run before the change, bp_gain rose by 0.09 dB at tt, THD at ss_cold went from 0.64% to 0.67%, and noise at ff_hot_low from 136.2 uV to 136.6 uV, every row still met.
 
 The crossing configuration keeps the rows that show the fault: channel_ready at every corner the channel bench runs, channel_ready_mismatch and channel_centre_mismatch at ss_cold with five samples, and comparator_edges_drift and comparator_edges_drift_down on the block bench (6 mV at 2 kHz on a drift of 10 mV in 20 ms).
+
+## 6 Signals on vin
+
+Each run below is the deck of a run of the sign-off of 2026-12-25 (folder build/signoff/wakeband: DDTA extracted from its layout, the other cells as schematics, the logic co-simulated in the channel bench) with only the source on vin changed, run by ngspice on 2026-12-25 with signoff's start-up file, in the folder under build/search that is named.
+
+### 6.1 Search stopped by a tone on vin
+
+A 2 kHz tone of 200 mVpp, added to vin from the start of the channel bench at tt, stopped the search (folders vin_tone_search_tt_100m_vsin_step1u and vin_tone_search_tt_100m_vsin_gear). After the kick bp sat still near 310 mV, 39 mV below the centre of its oscillation in the same deck without the tone (folder vin_tone_search_tt_0, code 27, ready at 39.62 ms), neither kick started the oscillation, and the search ended with code 26 and ready low. A tone of 20 mVpp let the search find code 27, ready at 39.65 ms to 40.17 ms, in three runs at two phases (folders vin_tone_search_tt_10m_vsin, vin_tone_search_tt_10m_vsin_step1u_ph0 and _ph90). No amplitude between the two was run, and no other corner.
+
+Cause: until osc rises the mode network passes vin to DDTA A, while rst releases the bulks and clamp holds the negative conductance's reference from X1 (Datasheet, section 5.1). A tone on vin moves X1 when clamp falls, so the reference is held off X1's centre. bp held still 39 mV off its centre fits that; X1 and the held reference were not saved.
+
+With the deck's own integration (trap, xmu 0.4, step up to 2 us) the transient stopped with 'timestep too small' at 1.342 ms, at the end of the kick, in each run with the tone in the deck's behavioural source on vin, at 20 mVpp and at 200 mVpp, and in the run of 200 mVpp from a sine source in series (folders vin_tone_search_tt_10m, vin_tone_search_tt_100m and vin_tone_search_tt_100m_vsin). The deck then still prints code 26 and ready_high 0 from the partial run; signoff fails such a run on the message. The 20 mVpp run from the series source ran through with the deck's integration (vin_tone_search_tt_10m_vsin), and the other runs above with the largest step set to 1 us (names ending in step1u and _ph0 or _ph90) or with gear integration (name ending in gear).
+
+Fix: none in the circuit. The datasheet asks for vin at its DC level from a rise of enable or calibrate until ready (Datasheet, sections 3 and 5.3). A fix at the cause would take vin off DDTA A before clamp falls; it is not made.
+
+### 6.2 Response below the band
+
+The released bench with its three tones replaced by 20 mV peak at 50 Hz from 1.5 ms, and run to 65 ms, at the code it trims (folders lowband_50hz_CORNER), gave bp the 50 Hz tone at -21.3 dB at tt, -21.1 dB at ss_cold, -10.9 dB at ff_hot and -8.7 dB at ff_hot_low, read by a least-squares fit of a line and the 50 Hz tone to vin and bp from 25 ms to 65 ms. A band-pass of Q 2 at 2 kHz gives -38 dB at 50 Hz, and the ac bench of the same sign-off run gives -18.6 dB to -20.0 dB at 300 Hz. The small-signal benches hold each floating bulk through a 1 TH inductor and read from 200 Hz up (Filter benches, section 1), so they do not show it.
+
+Cause: at the hot corners bp lags vin by 70 degrees and carries 10 dB to 13 dB more than at tt, which points to the leakage that sets the floating bulks, as it grows with temperature; the runs do not separate it from other paths. At tt and ss_cold the -21 dB, within 8 degrees of vin's phase, was not traced to its source.
+
+Fix: none in the circuit. The datasheet gives these figures beside its response curve.

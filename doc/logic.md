@@ -414,5 +414,5 @@ At the project's reltol of 1e-4 each run of the gate-level bench took 8 to 10 mi
 - The bench around the model (section 4.1) with the parameter files of ss_cold, ff_hot and ff_hot_low. Only the tt file was run.
 - gate_smoke and gate_sequence at ss_cold, ff_hot and ff_hot_low, and the power bench at ff_hot_low, for this design. gate_sequence still stops at tt (section 8.4), and the entry sequence on kit cells is shown only as far as the gate-level bench takes it (section 7.1).
 - A search on kit cells in ngspice. At the 4 to 5 minutes of CPU that the gate-level bench needs for 380 us, the 40 ms of a search are out of reach.
-- A shorter gate-level run. The bench takes four to five times the CPU time planned for a sign-off bench, and the four corners with six mismatch samples add some 45 minutes of CPU to a CI run.
+- A shorter gate-level run. The bench takes four to five times the CPU time planned for a sign-off bench, and the four corners with six mismatch samples add some 55 minutes of CPU to a CI run (Bench CPU time, section 2).
 - The flop's own hold requirement at 0.65 V as a time. The bench checks that every capture flop kept the old data, and reports the margin as data arrival less clock arrival.
