@@ -83,7 +83,7 @@ set num_threads = 1
 save v(vin) v(bp) v(ready) v(timer) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(xtop.xcore.xddtaa.dbp) v(xtop.xcore.xddtaa.dbn) v(xtop.xcore.xddtaa.tbp) v(xtop.xcore.xddtaa.tbn)
 + v(xtop.xcore.xddtab.dbp) v(xtop.xcore.xddtab.dbn) v(xtop.xcore.xddtab.tbp) v(xtop.xcore.xddtab.tbn)
-+ v(xtop.comp) v(xtop.osc) v(xtop.rst) v(xtop.comp_en) v(xtop.xcore.xcmp.ref)
++ v(xtop.comp) v(xtop.osc) v(xtop.rst)
 stop when v(timer) > 10.6m
 tran 2u 60m uic
 
@@ -92,7 +92,14 @@ tran 2u 60m uic
 * ----------------------------------------------------------------------------
 * The run stops at the limit. A search that ends with ready low prints
 * ready_high = 0 and nothing after it, so every figure read from ready's
-* time fails as unmeasured.
+* time fails as unmeasured. A transient that the solver stopped before
+* either end prints an error and no figure, because its last code and
+* ready are those of the moment it stopped.
+let t_last = time[length(time) - 1]
+let timer_last = v(timer)[length(time) - 1]
+if t_last lt 59.99m and timer_last lt 10.6m
+echo "error: the transient stopped at $&t_last s, before ready + 10.6 ms and before 60 ms"
+else
 let code = (v(code0)[length(time) - 1]  gt half) + 2 * (v(code1)[length(time) - 1]  gt half)
 +        + 4 * (v(code2)[length(time) - 1]  gt half) + 8 * (v(code3)[length(time) - 1]  gt half)
 +        + 16 * (v(code4)[length(time) - 1]  gt half) + 32 * (v(code5)[length(time) - 1]  gt half)
@@ -141,6 +148,7 @@ linearize v(vin) v(bp) v(ready)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(vin) v(bp) v(ready)
+end
 .endc
 
 .end

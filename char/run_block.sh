@@ -21,6 +21,10 @@ deck=${1:?$usage}
 corner=${2:?$usage}
 variant=${3:-}
 seed=${4:-}
+case $seed in
+    *[!0-9]*) echo "run_block.sh: seed must be a whole number" >&2; exit 2 ;;
+esac
+[ -z "$seed" ] || [ "$variant" = mismatch ] || { echo "run_block.sh: a seed needs mismatch" >&2; exit 2; }
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -74,9 +78,6 @@ else
     ln -s "$root/cells" "$run/cells"
 fi
 cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run/"
-case $seed in
-    *[!0-9]*) echo "run_block.sh: seed must be a whole number" >&2; exit 2 ;;
-esac
 cp "$root/char/$deck.sp" "$run/"
 
 # Corner header

@@ -42,9 +42,10 @@ bulk-device:
 	exit $$status
 
 # The comparator bench under the kit's mismatch with fixed seeds, three runs
-# at a time. The summary gives each seed's trip points about the reference
-# and its edge counts, then the spread, and the target fails if a run failed
-# or an edge count is not that of its input.
+# at a time. tcl/comparator_mismatch.tcl gives each seed's trip points about
+# the reference and its edge counts, then the spread, and the target fails
+# if a run failed, a log can't be read or an edge count is not that of its
+# input.
 comparator-mismatch:
 	@mkdir -p $(CHAR_RUNS); \
 	status=0; \
@@ -52,25 +53,8 @@ comparator-mismatch:
 	    char/run_block.sh comparator_tb $(COMPARATOR_CORNER) mismatch SEED \
 	        > $(CHAR_RUNS)/comparator_mismatch_SEED.log 2>&1 || echo "== seed SEED failed"' \
 	    | grep . && status=1; \
-	for seed in $(COMPARATOR_SEEDS); do \
-	    printf '%s ' $$seed; \
-	    awk '/^result (hys_up|hys_down|edges_up_300mv|edges_down_300mv|edges_up_drift|edges_down_drift) =/ \
-	        { printf "%s %s ", $$2, $$4 }' $(CHAR_RUNS)/comparator_mismatch_$$seed.log; \
-	    echo; \
-	done | awk ' \
-	    { for (i = 2; i < NF; i += 2) value[$$i] = $$(i + 1); \
-	      up = 1000 * value["hys_up"]; down = 1000 * value["hys_down"]; \
-	      edges = (value["edges_up_300mv"] == 2 && value["edges_down_300mv"] == 2 \
-	          && value["edges_up_drift"] == 20 && value["edges_down_drift"] == 20); \
-	      if (!("hys_up" in value) || !("hys_down" in value) || !edges) bad++; \
-	      printf "seed %s: trip %+.2f mV / %+.2f mV, edges %s/%s at 300 mV, %s/%s on the drift\n", \
-	          $$1, up, down, value["edges_up_300mv"], value["edges_down_300mv"], \
-	          value["edges_up_drift"], value["edges_down_drift"]; \
-	      centre = (up + down) / 2; sum += centre; squares += centre * centre; n++; \
-	      if (n == 1 || up > most) most = up; if (n == 1 || down < least) least = down; \
-	      delete value } \
-	    END { mean = sum / n; printf "%d seeds at $(COMPARATOR_CORNER): offset mean %.2f mV, sigma %.2f mV, trips from %+.2f mV to %+.2f mV, %d with a failed run or a wrong edge count\n", \
-	          n, mean, sqrt(squares / n - mean * mean), least, most, bad + 0; exit bad > 0 }' \
-	    | tee $(CHAR_RUNS)/comparator_mismatch.txt; \
-	tail -1 $(CHAR_RUNS)/comparator_mismatch.txt | grep -q ', 0 with a failed' || status=1; \
+	$(TCLSH) tcl/comparator_mismatch.tcl --corner $(COMPARATOR_CORNER) \
+	    $(foreach seed,$(COMPARATOR_SEEDS),$(CHAR_RUNS)/comparator_mismatch_$(seed).log) \
+	    > $(CHAR_RUNS)/comparator_mismatch.txt || status=1; \
+	cat $(CHAR_RUNS)/comparator_mismatch.txt; \
 	exit $$status

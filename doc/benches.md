@@ -155,7 +155,7 @@ Under mismatch (6 samples at tt) the offset error ranged from -0.15% to +0.63% a
 
 ## 9 Channel
 
-benches/channel.sp runs the whole channel from a 20 us supply ramp, with the logic co-simulated in Icarus through d_cosim (benches/logic_cosim.spice) and the clock from a sine through a kit buffer, from enable through the search to ready. A timer started by ready then gates the stimuli: 0.5 ms quiet, a 2 kHz burst of 50 mV peak for 3 ms, then tones of 20 mV at 1800 Hz, 2000 Hz and 2200 Hz. The post steps of tcl/post.tcl read the burst gain over 4 periods from 1.5 ms after ready and the centre from the three tones in a 5 ms window from 5.5 ms after ready. The deck also prints each floating bulk's drift over the 7.5 ms after ready. It prints the code and ready_high, 1 when ready is high at the end of the run, first; a search that ends with ready low prints nothing that is read from ready's time, so those figures and the post steps fail. The crossing configuration runs the bench also at ss_hot_low_wcs and with five mismatch samples at ss_cold (Crossing corners, section 3).
+benches/channel.sp runs the whole channel from a 20 us supply ramp, with the logic co-simulated in Icarus through d_cosim (benches/logic_cosim.spice) and the clock from a sine through a kit buffer, from enable through the search to ready. A timer started by ready then gates the stimuli: 0.5 ms quiet, a 2 kHz burst of 50 mV peak for 3 ms, then tones of 20 mV at 1800 Hz, 2000 Hz and 2200 Hz. The post steps of tcl/post.tcl read the burst gain over 4 periods from 1.5 ms after ready and the centre from the three tones in a 5 ms window from 5.5 ms after ready. The deck also prints each floating bulk's drift over the 7.5 ms after ready. It prints the code and ready_high, 1 when ready is high at the end of the run, first; a search that ends with ready low prints nothing that is read from ready's time, so those figures and the post steps fail. A transient that the solver stops before ready + 10.6 ms and before 60 ms prints an error line and no figure, because its last code and ready are those of the moment it stopped (Design failures, section 6.1). The crossing configuration runs the bench also at ss_hot_low_wcs and with five mismatch samples at ss_cold (Crossing corners, section 3).
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|

@@ -163,7 +163,7 @@ The figures below were measured with char/comparator_tb.sp through char/run_bloc
 
 The supply current includes the 20 nA drawn out of ibias and the replica's two 1 nA copies. On the drift, ref lags inp's centre by the ramp's slope, 0.5 mV/ms, times the time constant, less the rise of ref over the swing that section 3.1 describes, which outweighs the lag at the hot corners. In filter mode comp_en is low.
 
-Under the kit's mismatch, `make comparator-mismatch` runs the same bench at ss_cold with the fixed seeds 1 to 24 (2026-12-25, logs build/char/comparator_mismatch_SEED.log, summary build/char/comparator_mismatch.txt). The offset is 0.48 mV on average and 1.08 mV at one sigma, the trip points lie from -4.76 mV to +4.93 mV about the reference, and every seed gives exactly its edges at 300 mV and on the drift. The smallest oscillation on bp, about 8 mV peak at ss_cold under mismatch, clears the widest trip point by 3 mV. The channel bench runs the comparator through whole searches at the four sign-off corners, and in the crossing run at ss_hot_low_wcs and at five mismatch samples at ss_cold (Crossing corners).
+Under the kit's mismatch, `make comparator-mismatch` runs the same bench at ss_cold with the fixed seeds 1 to 24 (2026-12-25, logs build/char/comparator_mismatch_SEED.log, summary build/char/comparator_mismatch.txt written by tcl/comparator_mismatch.tcl, whose tcltest cases are in tests/comparator_mismatch.test). The offset is 0.48 mV on average and 1.08 mV at one sigma, the trip points lie from -4.76 mV to +4.93 mV about the reference, and every seed gives exactly its edges at 300 mV and on the drift. The smallest oscillation on bp, about 8 mV peak at ss_cold under mismatch, clears the widest trip point by 3 mV. The channel bench runs the comparator through whole searches at the four sign-off corners, and in the crossing run at ss_hot_low_wcs and at five mismatch samples at ss_cold (Crossing corners).
 
 ## 4 DAC
 

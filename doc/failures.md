@@ -205,11 +205,11 @@ Each run below is the deck of a run of the sign-off of 2026-12-25 (folder build/
 
 ### 6.1 Search stopped by a tone on vin
 
-A 2 kHz tone of 200 mVpp, added to vin from the start of the channel bench at tt, stopped the search (folders vin_tone_search_tt_100m_vsin_step1u and vin_tone_search_tt_100m_vsin_gear). After the kick bp sat still near 310 mV, 39 mV below the centre of its oscillation in the same deck without the tone (folder vin_tone_search_tt_0, code 27, ready at 39.62 ms), neither kick started the oscillation, and the search ended with code 26 and ready low. A tone of 20 mVpp let the search find code 27, ready at 39.65 ms to 40.17 ms, in three runs at two phases (folders vin_tone_search_tt_10m_vsin, vin_tone_search_tt_10m_vsin_step1u_ph0 and _ph90). No amplitude between the two was run, and no other corner.
+A 2 kHz tone of 200 mVpp, added to vin from the start of the channel bench at tt, stopped the search (folders vin_tone_search_tt_100m_vsin_step1u and vin_tone_search_tt_100m_vsin_gear). After the kick bp sat still near 310 mV, 39 mV below the centre of its oscillation in the same deck without the tone (folder vin_tone_search_tt_0, code 27, ready 39.52 ms after enable), neither kick started the oscillation, and the search ended with code 26 and ready low. A tone of 20 mVpp let the search find code 27, ready 39.55 ms to 40.07 ms after enable, in three runs at two phases (folders vin_tone_search_tt_10m_vsin, vin_tone_search_tt_10m_vsin_step1u_ph0 and _ph90). No amplitude between the two was run, and no other corner.
 
 Cause: until osc rises the mode network passes vin to DDTA A, while rst releases the bulks and clamp holds the negative conductance's reference from X1 (Datasheet, section 5.1). A tone on vin moves X1 when clamp falls, so the reference is held off X1's centre. bp held still 39 mV off its centre fits that; X1 and the held reference were not saved.
 
-With the deck's own integration (trap, xmu 0.4, step up to 2 us) the transient stopped with 'timestep too small' at 1.342 ms, at the end of the kick, in each run with the tone in the deck's behavioural source on vin, at 20 mVpp and at 200 mVpp, and in the run of 200 mVpp from a sine source in series (folders vin_tone_search_tt_10m, vin_tone_search_tt_100m and vin_tone_search_tt_100m_vsin). The deck then still prints code 26 and ready_high 0 from the partial run; signoff fails such a run on the message. The 20 mVpp run from the series source ran through with the deck's integration (vin_tone_search_tt_10m_vsin), and the other runs above with the largest step set to 1 us (names ending in step1u and _ph0 or _ph90) or with gear integration (name ending in gear).
+With the deck's own integration (trap, xmu 0.4, step up to 2 us) the transient stopped with 'timestep too small' at 1.342 ms, at the end of the kick, in each run with the tone in the deck's behavioural source on vin, at 20 mVpp and at 200 mVpp, and in the run of 200 mVpp from a sine source in series (folders vin_tone_search_tt_10m, vin_tone_search_tt_100m and vin_tone_search_tt_100m_vsin). The deck then printed code 26 and ready_high 0 from the partial run; signoff fails such a run on the message, but the printed figures read as a search that ended. The channel bench now prints an error line and no figure when the transient stops before ready + 10.6 ms and before 60 ms (Filter benches, section 9). The 20 mVpp run from the series source ran through with the deck's integration (vin_tone_search_tt_10m_vsin), and the other runs above with the largest step set to 1 us (names ending in step1u and _ph0 or _ph90) or with gear integration (name ending in gear).
 
 Fix: none in the circuit. The datasheet asks for vin at its DC level from a rise of enable or calibrate until ready (Datasheet, sections 3 and 5.3). A fix at the cause would take vin off DDTA A before clamp falls; it is not made.
 
